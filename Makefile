@@ -1,0 +1,34 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all cosim lint unit step signoff test clean
+
+all: cosim
+
+# SEQUENCER FOR D_COSIM
+cosim: build/cosim/dr_seq_cosim.vvp
+
+build/cosim/dr_seq_cosim.vvp: benches/cosim/dr_seq_cosim.sv rtl/dr_seq.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+lint:
+	verilator --lint-only -Wall rtl/dr_seq.sv
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# MAIN JOB: the wake step at one corner, enabled against disabled
+step: cosim
+	signoff sim signoff/dipless_rail.toml step --corner $(CORNER) --samples 0
+
+# SIGN-OFF: every configuration, whole; the pending list is printed whatever the verdict
+signoff: cosim
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
+
+test: lint unit signoff
+
+clean:
+	rm -rf build

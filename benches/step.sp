@@ -1,0 +1,49 @@
+dipless-rail 20 mA wake step, enabled and disabled copies
+.include benches/bench_rail.inc
+.include benches/bench_macro.inc
+.include cells/dipless_rail.spice
+
+* SUPPLIES AND PACKAGES
+Vboard_on board_on 0 {vdd}
+Vboard_off board_off 0 {vdd}
+Vio_on io_on 0 {vddio}
+Vio_off io_off 0 {vddio}
+xrail_on board_on rail_on 0 bench_rail
+xrail_off board_off rail_off 0 bench_rail
+xio_on io_on vddio_on 0 bench_rail cdecap=100p
+xio_off io_off vddio_off 0 bench_rail cdecap=100p
+
+* ENABLED AND DISABLED COPIES
+Ven_on en_on 0 {vdd}
+Ven_off en_off 0 0
+xon rail_on vddio_on 0 en_on bench_macro
+xoff rail_off vddio_off 0 en_off bench_macro
+
+* LANE STEP
+* 20 mA in 1 ns at 30 ns. The record runs 200 ns past the step, so the disabled rail settles, and
+* a copy of the lane current goes into the record so the measurement finds the step itself.
+Ilane_on rail_on 0 pwl(0 0 30n 0 31n 20m)
+Ilane_off rail_off 0 pwl(0 0 30n 0 31n 20m)
+Vlane_copy lane_copy 0 pwl(0 0 30n 0 31n 20m)
+
+.tran 20p 230n 0 50p
+.control
+save v(rail_on) v(rail_off) v(lane_copy) v(xon.xmacro.asense) v(xon.xmacro.vbn)
+run
+let lane = v(lane_copy)
+let rail_on = v(rail_on)
+let rail_off = v(rail_off)
+set wr_vecnames
+set wr_singlescale
+wrdata step_waves.txt rail_on rail_off lane
+
+* NODE A AND VBN DURING THE RING
+meas tran a_idle avg v(xon.xmacro.asense) from=20n to=29n
+meas tran vbn_idle avg v(xon.xmacro.vbn) from=20n to=29n
+let after = time gt 30n
+let a_floor_mv = (vecmin(v(xon.xmacro.asense) + 10 * (1 - after)) - a_idle) * 1000
+let vbn_swing_mv = vecmax(abs(v(xon.xmacro.vbn) - vbn_idle) * after) * 1000
+echo "a_floor_mv = $&a_floor_mv"
+echo "vbn_swing_mv = $&vbn_swing_mv"
+.endc
+.end

@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and were
+given only the requirements and the plan. They worked concrete cases by hand calculation, with no
+simulation. A second reading of the plan and the specification added cases S1 to S4. Each finding
+below was taken into the design; the last column says which bench or run covers it, and whether that
+run exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The shunt mirrors M2, so its current is N·(I4 − I3), linear in current. With K = 12 and
+       I1q = 200 uA the shunt gives 4.0 mA at +40 mV at ss_hot, against 6 mA needed.
+     - serious
+     - Budget the conductance as N·gm4 ≥ 200 mS, at least 8 mA at +40 mV above the pre-step rail.
+     - od_block bench, row od_shunt_40mv at every corner; step bench, rows peak_cut and ring_cut.
+   * - R2
+     - On the leading 80 mV dip M2 cuts off and M3 pulls node A to about 0.1 V. Recharging it takes
+       most of the ring-back's rise, so about 60% of the damping is left.
+     - serious
+     - A floor on node A about 50 mV below its idle level.
+     - step bench prints a_floor_mv (node A's minimum during the dip against its idle level).
+   * - R3
+     - A replica on the rail rectifies the 120 MHz ring, and a servo fast enough for a 30 ns
+       start-up moves the shunt's turn-on by tens of mV during the tail.
+     - serious
+     - The servo runs well under 1 MHz; start-up comes from pre-charging VBN.
+     - step bench prints vbn_swing_mv; wake bench; bias_startup is not built yet.
+   * - R4
+     - An open-loop replica turns its offset to the main stage into idle current, 0.32 mA per sigma.
+     - serious
+     - A slow servo compares the main node A with a reference diode carrying I1q/N.
+     - Rows iq_mc and peak_cut_mc over 20 fixed-seed samples; od_block prints i1q_ua.
+   * - R5
+     - IBSTEP hung on EN alone leaves the EN-low window with no step, or draws 10 uA of leakage.
+     - serious
+     - IBSTEP flows only while TEST is high; the leakage bench holds EN and TEST low.
+     - leakage bench; testmode prints the step amplitude in both windows.
+   * - R6
+     - With VDDIO at 0 and VDD up, the source device's drain-to-well junction and channel conduct
+       tens of mA; the reverse order leaves its gate undefined.
+     - serious
+     - A well switched to the higher rail, and the gate pulled to that well unless VDDIO is present
+       and EN is high.
+     - In the dr_ud schematic; the sequencing bench is not built yet.
+   * - R7
+     - An nfet sense between node A' and VDD leaves the UD dead at ss, 0 C, VDD 1.98 V, VDDIO 3.0 V,
+       and a 0.9 mm source device has its pole near 45 MHz.
+     - serious
+     - The sense stage is the OD's, in the core domain, folded through an nfet_g5v0d10v5 cascode
+       into the VDDIO diode; the source device shrinks to about 145 um.
+     - ud_block bench at tt; the crossing run is not recorded yet; neg_cut (stretch).
+   * - R8
+     - A pre-charge that shorts the VBP filter freezes the instantaneous rail onto VBP, turning M1 on
+       to several mA or leaving the OD deaf to the first ring-back.
+     - serious
+     - Pre-charge through a fraction of the filter's resistance, never a short; READY; START waits
+       for READY.
+     - wake bench at 40 ns (row wake_cut); the sweep of the step's delay from 0 to 40 ns is not
+       built yet.
+   * - R9
+     - Sampling every 2 ns makes the undamped count 2 at some step phases, and a VTH referred to the
+       pre-step rail makes it 2 at every phase.
+     - serious
+     - Two StrongARM comparators on opposite clock phases sample every 1 ns; VTH is set from the
+       rail settled with the step on; offset sigma at most 1 mV.
+     - testmode bench at every corner prints count_off; the 8-phase sweep is not run yet.
+   * - R10
+     - The VBP filter holds the damper's zero at the pre-step rail, 13.2 mV above the settled rail,
+       so a 150 mS shunt cuts the ring-back by 31%, not 40%.
+     - moderate
+     - Budgets are computed with the pre-step zero.
+     - model_peak, not built yet.
+   * - R11
+     - Node A's idle pole, gm2/C_A, can sit near 100 MHz at ss_hot, leaving about 44 degrees of
+       loop margin.
+     - moderate
+     - Budget gm4·I1q ≥ G·2π·150 MHz·nUT·C_A, with C_A from the drawn M1 and M4.
+     - od_loop_pm, not built yet.
+   * - R12
+     - I(VDD) + I(VDDIO) cancels the UD's current from VDDIO into VDD.
+     - moderate
+     - Rows sum absolute values; each rail is printed apart.
+     - quiescent and leakage benches.
+   * - R13
+     - The sequencer was timed only at ss_100C_1v60, but ss_n40C_1v60 is slower.
+     - moderate
+     - Setup is timed at ss_n40C_1v60 too.
+     - flow, not built yet.
+   * - S1
+     - No bench holds the extracted peak cut. A schematic at 33% can fall to 28% once wiring loads
+       node A, and every row still passes.
+     - serious
+     - The analog configuration of the drawn dr_od and dr_bias runs the full step bench on the
+       extracted blocks at all four corners as a binding row.
+     - Not built yet: the drawn core and its configuration are on the pending list with this rule.
+   * - S2
+     - The comparator outputs race the sequencer's clock. CMP0 changes just after the rising edge
+       that the sequencer samples on, so one crossing can count twice.
+     - serious
+     - Each comparator output is captured on the clock edge opposite to its deciding edge (CMP0 on
+       the falling edge, CMP1 on the rising edge), which leaves half a period less the decision time
+       for setup and a whole period for hold.
+     - rtl/dr_seq.sv; testmode bench; the flow's input delays from dr_cmp's measured decision
+       times are not built yet.
+   * - S3
+     - The tester sees only the board side of the 0.66 ohm, 12.4 mV above the die rail with the
+       step on, so VTH lands 37 mV above the settled rail and a good die counts a drop of 1.
+     - serious
+     - A SENSE pin brings the die rail out through a 10 kohm kit resistor; the testmode bench sets
+       VTH from SENSE.
+     - testmode bench prints sense_settled_v and vth_v.
+   * - S4
+     - A tenth-of-R pre-charge pulse of 20 ns leaves 57 mV on VBP at 40 ns, and the servo's filter
+       starts at 0 V, so the wake case has almost no cut.
+     - serious
+     - A staged, lower pre-charge resistance, the servo's node-A filter pre-charged too, and the
+       servo widened during the pulse.
+     - wake bench (wake_cut); bias_startup is not built yet.
