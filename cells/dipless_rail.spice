@@ -2,8 +2,8 @@
 .subckt dipless_rail VDD VDDIO VSS EN TEST IBIAS CLK VTH STEP3 STEP2 STEP1 STEP0 READY CMP0 CMP1 SENSE
 
 * BIAS AND DAMPERS
-xbias VDD VDDIO VSS IBIAS EN TEST vbp vbn enb asense vbpu vbnu ibstep READY dr_bias
-xod VDD VSS vbp vbn enb asense dr_od
+xbias VDD VDDIO VSS IBIAS EN TEST vbp vbn enb asense vbpu vbnu ibstep READY vfloor dr_bias
+xod VDD VSS vbp vbn enb asense vfloor dr_od
 xud VDDIO VDD VSS EN vbpu vbnu dr_ud
 
 * TEST MODE

@@ -1,0 +1,163 @@
+.subckt dr_bias VDD VDDIO VSS IBIAS EN TEST VBP VBN ENB ASENSE VBPU VBNU IBSTEP READY VFL
+
+* ENABLE AND WAKE PULSES
+XIEN EN VSS VSS VDD VDD ENN sky130_fd_sc_hd__inv_1
+XIENI ENN VSS VSS VDD VDD ENI sky130_fd_sc_hd__inv_1
+
+* Stage 1 (about 13 ns) and stage 2 (about 24 ns) end when the delayed ENB falls through the gate
+* threshold. READY follows after about 30 ns, and on the falling edge once the same node has risen.
+XRD1 ENN D1 VSS sky130_fd_pr__res_high_po_0p35 l=22
+XCD1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XRD2 ENN D2 VSS sky130_fd_pr__res_high_po_0p35 l=40
+XCD2 D2 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XRD3 ENN D3 VSS sky130_fd_pr__res_high_po_0p35 l=75
+XCD3 D3 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XAP1 ENI D1 VSS VSS VDD VDD P1 sky130_fd_sc_hd__and2_1
+XIP1 P1 VSS VSS VDD VDD P1B sky130_fd_sc_hd__inv_1
+XAP2 ENI D2 VSS VSS VDD VDD P2 sky130_fd_sc_hd__and2_1
+XIP2 P2 VSS VSS VDD VDD P2B sky130_fd_sc_hd__inv_1
+XAP3 P2 P1B VSS VSS VDD VDD P3 sky130_fd_sc_hd__and2_1
+XXRD ENI D3 VSS VSS VDD VDD READY sky130_fd_sc_hd__xor2_1
+
+* Node A stays clamped through stage 1, so the shunt cannot draw while VBP and VBN are coarse.
+XNCL ENI P1B VSS VSS VDD VDD ENB sky130_fd_sc_hd__nand2_1
+
+* BIAS INPUT
+XMNB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* holds the mirror gates still when the pre-charge sinks switch
+XCIB IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* PFET MASTER
+XMS2 NS2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSW2 PD ENI NS2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD PD PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPUPD PD ENI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* UNDERSHOOT DAMPER BIAS
+XMVBNU VBNU PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS3 NS3 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSW3 VBPU ENI NS3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* STEP GENERATOR BIAS
+XMS4 NS4 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSW4 PT TEST NS4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPT PT PT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XPUPT PT TEST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIBS IBSTEP PT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* VBP REPLICA AND FILTER
+* M4 at 1/40, fed 10 uA; M4's larger drain-source voltage brings it to about 350 uA
+XMP4R VBPR VBPR VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMS1 NS1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSW1 VBPR ENI NS1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 60 kohm and 1.5 pF plus the M4 gate, corner about 1.5 MHz
+XRF VBPR VBP VSS sky130_fd_pr__res_high_po_0p35 l=64
+XCF VBP VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XPUVBP VBP ENI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VBP PRE-CHARGE
+* A 40x replica runs only during stage 2 and drives VBP through 500 ohm in stage 1 and 5 kohm in
+* stage 2. The second stage averages the rail over a few ns, so the value left at the end is not
+* one instant of a ring.
+XMP4B VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=40 ad=17.4 as=17.98 pd=131.6 ps=136.0
+* forty copies of the replica's own sink, because the kit bins a 2 um device apart from a wide one
+XMS5_01 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_02 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_03 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_04 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_05 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_06 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_07 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_08 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_09 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_10 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_11 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_12 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_13 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_14 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_15 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_16 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_17 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_18 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_19 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_20 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_21 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_22 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_23 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_24 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_25 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_26 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_27 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_28 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_29 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_30 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_31 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_32 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_33 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_34 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_35 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_36 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_37 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_38 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_39 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5_40 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSW5 VBPB P2 NS5 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.45 ps=32.18
+XPUB VBPB P2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR1 VBPB PC1 VSS sky130_fd_pr__res_high_po_1p41 l=2
+XTN1 PC1 P1 VBP VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XTP1 PC1 P1B VBP VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XR2 VBPB PC2 VSS sky130_fd_pr__res_high_po_0p35 l=5
+XTN2 PC2 P2 VBP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTP2 PC2 P2B VBP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* VBN PRE-CHARGE
+* M4 and M3 copies at 1/2 set VBN in stage 1; the servo then trims the last few mV. The M4 copy
+* is two fingers wider because M4's drain sits lower than the copy's and M4 carries more.
+XSWP3 VS3 P1B VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35
+XMP3C VBNC VBPB VS3 VDD sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=89.28 ps=111.6
+XMN3C VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XSWN3 VBNC P1 VBN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPDN VBN ENN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCVBN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+
+* REFERENCE AND FLOOR BIAS
+* Ten M2 fingers at about 7 uA give node A's target for I1q near 160 uA at tt. The follower diode above it
+* carries the same current and sets VFL for the floor device in dr_od.
+XMPR VFL PD VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=1 nf=1 ad=0.81 as=0.81 pd=6.18 ps=6.18
+XMFR VFL VFL VREF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMREF VREF VREF VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=10 ad=1.0875 as=1.305 pd=10.4 ps=12.48
+XPDFL VFL ENN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* NODE A FILTER
+* 200 kohm and 0.1 pF. The filter is held at the reference in stage 1, while node A is clamped,
+* and shorted in the rest of stage 2 so that the servo sees node A itself.
+XRAS ASENSE AF VSS sky130_fd_pr__res_high_po_0p35 l=215
+XCAS AF VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XSWAR VREF P1 AF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSWAS ASENSE P3 AF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SERVO AMPLIFIER
+* 100 nA tail and 1/19 output mirrors on the 0.5 pF VBN hold and M3's gate set the loop near
+* 400 kHz. In stage 2 a 2.5 uA tail and full-ratio outputs speed it up.
+XMT T PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTB TB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSWTB T P2B TB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1 O1 AF T VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.29 ps=20.58
+XP2 O2 VREF T VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.29 ps=20.58
+XN1 O1 O1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN2 O2 O2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN1O VBN O1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2O O3 O2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP3 O3 O3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP4 VBN O3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* full-ratio outputs for stage 2
+XN1B NB1 O1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN1B NB1 P2 VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2B NB2 O2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN2B NB2 P2 O3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* WIRE LOADS
+Cwire_vbp VBP VSS 20f
+Cwire_vbn VBN VSS 20f
+.ends

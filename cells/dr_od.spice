@@ -1,0 +1,25 @@
+.subckt dr_od VDD VSS VBP VBN ENB ASENSE VFL
+
+* SENSE STAGE
+* 12 fingers of 10 um, L 0.25 to keep the drain conductance at node A below the mirror's gm
+XM4 ASENSE VBP VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=12 ad=17.4 as=19.14 pd=133.92 ps=146.56
+* long sink so that its output conductance does not load node A
+XM3 ASENSE VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=22.9 ps=34.35
+
+* MIRROR AND SHUNT
+* M2 is one finger of the M1 array, 100 to 1 in geometry; the drain-induced barrier lowering of the
+* 0.15 um fingers raises the idle ratio to about 390, which the servo absorbs through its reference.
+XM2 ASENSE ASENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XM1 VDD ASENSE VSS VSS sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=100 ad=10.875 as=11.0925 pd=104 ps=105.5
+
+* FLOOR
+* Follower from VFL, which sits one gate drop above the reference level of node A; it sources about
+* 5 uA at idle and holds the node about 0.2 V under idle when the leading dip starves M4.
+XM5 VDD VFL ASENSE VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* DISABLE CLAMP
+XM6 ASENSE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* WIRE LOAD
+Cwire_a ASENSE VSS 10f
+.ends
