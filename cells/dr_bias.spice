@@ -121,12 +121,13 @@ XPDN VBN ENN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 XCVBN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 * REFERENCE AND FLOOR BIAS
-* Ten M2 fingers at about 7 uA give node A's target for I1q near 160 uA at tt. The follower diode above it
-* carries the same current and sets VFL for the floor device in dr_od.
+* Ten M2 fingers at about 7 uA give node A's target for I1q near 160 uA at tt. The diode above it
+* carries the same current and sets VFL, the gate of the floor sense device in dr_od. VFL is held
+* low while ENB is high, so the floor does not fight the node A clamp.
 XMPR VFL PD VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=1 nf=1 ad=0.81 as=0.81 pd=6.18 ps=6.18
-XMFR VFL VFL VREF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFR VFL VFL VREF VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMREF VREF VREF VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=10 ad=1.0875 as=1.305 pd=10.4 ps=12.48
-XPDFL VFL ENN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPDFL VFL ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NODE A FILTER
 * 200 kohm and 0.1 pF. The filter is held at the reference in stage 1, while node A is clamped,

@@ -13,9 +13,15 @@ XM2 ASENSE ASENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 a
 XM1 VDD ASENSE VSS VSS sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=100 ad=10.875 as=11.0925 pd=104 ps=105.5
 
 * FLOOR
-* Follower from VFL, which sits one gate drop above the reference level of node A; it sources about
-* 5 uA at idle and holds the node about 0.2 V under idle when the leading dip starves M4.
-XM5 VDD VFL ASENSE VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Flipped follower. XMFC idles near 0.13 uA against the always-on XMFL, so XMFS stays off at idle
+* and node A keeps its gain. When the leading dip starves M4, FG falls and XMFS sources M3's excess.
+* FG returns over a few ns, which lifts node A into the ring-back and turns the shunt on early.
+* long channel keeps the drain-induced barrier lowering from moving the trip point
+XMFC FG VFL ASENSE VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* a few uA at every corner, and FG sits at VDD while VFL is low
+XMFL FG VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* L 0.35 keeps its off leakage at ff_hot to a few nA
+XMFS ASENSE FG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.45 ps=32.18
 
 * DISABLE CLAMP
 XM6 ASENSE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
