@@ -20,13 +20,13 @@ xon rail_on vddio_on 0 en_on bench_macro
 xoff rail_off vddio_off 0 en_off bench_macro
 
 * LANE STEP
-* 20 mA in 1 ns at 30 ns. The record runs 200 ns past the step, so the disabled rail settles, and
-* a copy of the lane current goes into the record so the measurement finds the step itself.
-Ilane_on rail_on 0 pwl(0 0 30n 0 31n 20m)
-Ilane_off rail_off 0 pwl(0 0 30n 0 31n 20m)
-Vlane_copy lane_copy 0 pwl(0 0 30n 0 31n 20m)
+* 20 mA in 1 ns at 20 ns. The record runs 120 ns past the step, five decay times of the undamped
+* tank, and a copy of the lane current goes into the record so the measurement finds the step itself.
+Ilane_on rail_on 0 pwl(0 0 20n 0 21n 20m)
+Ilane_off rail_off 0 pwl(0 0 20n 0 21n 20m)
+Vlane_copy lane_copy 0 pwl(0 0 20n 0 21n 20m)
 
-.tran 20p 230n 0 50p
+.tran 20p 140n 0 50p
 .control
 save v(rail_on) v(rail_off) v(lane_copy) v(xon.xmacro.asense) v(xon.xmacro.vbn)
 run
@@ -38,9 +38,9 @@ set wr_singlescale
 wrdata step_waves.txt rail_on rail_off lane
 
 * NODE A AND VBN DURING THE RING
-meas tran a_idle avg v(xon.xmacro.asense) from=20n to=29n
-meas tran vbn_idle avg v(xon.xmacro.vbn) from=20n to=29n
-let after = time gt 30n
+meas tran a_idle avg v(xon.xmacro.asense) from=10n to=19n
+meas tran vbn_idle avg v(xon.xmacro.vbn) from=10n to=19n
+let after = time gt 20n
 let a_floor_mv = (vecmin(v(xon.xmacro.asense) + 10 * (1 - after)) - a_idle) * 1000
 let vbn_swing_mv = vecmax(abs(v(xon.xmacro.vbn) - vbn_idle) * after) * 1000
 echo "a_floor_mv = $&a_floor_mv"

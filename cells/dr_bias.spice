@@ -116,7 +116,9 @@ XTP2 PC2 P2B VBP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 XSWP3 VS3 P1B VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35
 XMP3C VBNC VBPB VS3 VDD sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=89.28 ps=111.6
 XMN3C VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XSWN3 VBNC P1 VBN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Low-Vt transmission gate, because an nfet alone cannot pass about 1.0 V from a 1.62 V gate at ss
+XSWN3 VBNC P1 VBN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSWN3P VBNC P1B VBN VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XPDN VBN ENN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCVBN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
@@ -124,9 +126,14 @@ XCVBN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 * Ten M2 fingers at about 7 uA give node A's target for I1q near 160 uA at tt. The diode above it
 * carries the same current and sets VFL, the gate of the floor sense device in dr_od. VFL is held
 * low while ENB is high, so the floor does not fight the node A clamp.
-XMPR VFL PD VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=1 nf=1 ad=0.81 as=0.81 pd=6.18 ps=6.18
-XMFR VFL VFL VREF VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMPR VFLR PD VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=1 nf=1 ad=0.81 as=0.81 pd=6.18 ps=6.18
+* 4x boost of the reference during stage 1, so VREF is up before the clamp releases
+XMPRB VFLB PD VDD VDD sky130_fd_pr__pfet_01v8 w=11.2 l=1 nf=4 ad=1.62 as=2.43 pd=12.36 ps=18.54
+XSWPRB VFLB P1B VFLR VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFR VFLR VFLR VREF VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMREF VREF VREF VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=10 ad=1.0875 as=1.305 pd=10.4 ps=12.48
+* The reference chain runs from EN; only VFL itself waits for the clamp to release
+XSWFL VFLR ENB VFL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPDFL VFL ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NODE A FILTER

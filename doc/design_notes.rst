@@ -1,0 +1,87 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are from
+schematic simulations at tt unless an entry names another corner.
+
+Overshoot damper and bias
+-------------------------
+
+* **Low stage gain at node A.** With M4 at L = 0.15 um and M3 at 0.5 um, node A's resistance was
+  1.7 kohm instead of the 44 kohm that 1/gm2 gives, and the shunt's gain was lost. M4 went to
+  L = 0.25 um and M3 to w = 20, l = 1.
+* **Idle ratio of M1 to M2.** M2 is one finger of the M1 array, a geometric ratio of 100, but drain-induced
+  barrier lowering of the 0.15 um fingers at the shunt's higher drain voltage raises the idle
+  ratio to about 390. The servo's reference diode absorbs it, and I1q was re-sized to 160 uA.
+  I1q still spreads from 124 to 219 uA over the corners.
+* **Model bins break ratios.** The kit bins a 2 um nfet apart from a wide one, so w = 80, nf = 40
+  gave 45.9 times a w = 2 device instead of 40, which put VBP 25 mV off. Ratioed devices are now
+  repeated identical instances.
+* **Model error with nf = 2.** A w = 4, l = 1, nf = 2 nfet stopped ngspice with a negative Dsub.
+  That device uses nf = 1.
+* **VBN pre-charge slew-limited.** A 5 pF hold fed by a 44 uA copy reached only 0.12 V in the
+  pulse. The hold went to 0.5 pF and the copy to 175 uA, with node A clamped during stage 1.
+* **Servo railed during stage 1.** Its input saw node A clamped at 0 V. The A filter is now held
+  at the reference during stage 1.
+* **Servo input pair starved.** A w = 2, l = 1 pfet pair left the tail in triode at the boosted
+  current. It was widened to w = 10, l = 0.5.
+* **Floor costs gain.** The follower floor (M5 from VFL) sourced about 6 uA at idle and still let
+  node A fall 190 mV, because a follower needs about 80 mV per decade of current, and its idle
+  current was the main conductance at node A. The cut was 29.5%. It was replaced by a flipped
+  follower (XMFC, XMFL, XMFS) that draws 0.5 nA at idle.
+* **No floor at all.** Without M5 the cut fell to 28.2% and node A fell 544 mV in the dip.
+* **First flipped follower rang.** With its load gated by VBP and XMFC at L = 0.15 um it settled
+  165 mV low and rang near 650 MHz (30.7% cut), because XMFC ran close to triode. XMFC went to
+  L = 0.5 um and XMFS wider.
+* **Floor fought the stage-1 clamp.** The rail disturbance of an enable rose to 14 to 22 mV. The
+  floor's pull-down is now gated by ENB and its load is always on, so the floor's gate sits at VDD
+  while VFL is low (6.1 mV).
+* **Floor leakage.** XMFS at L = 0.15 um leaked 1.35 uA at ff_hot. At L = 0.35 um and w = 20 it
+  leaks 3 nA.
+* **Where the floor acts.** The floor catches node A 400 to 490 mV below idle, not 50 mV. The
+  gain comes from its slow release, which lifts node A early in the ring-back (54% cut at tt, OD
+  alone). The 50 mV floor of the plan is not what was built.
+
+* **Enable disturbed the rail by 37 to 56 mV at ss.** The nfet-only VBN pre-charge switch could not
+  pass about 1.0 V from a 1.62 V gate, so VBN stopped 150 to 180 mV low, node A sat at 1.25 V and
+  M1 drew about 12 mA after the pulse. A regular-Vt transmission gate mended ss_hot (1.6 mV) but not
+  ss_cold (33.5 mV). With both halves low-Vt the disturbance is 2.0 to 2.8 mV at every corner, for
+  0.28 points of peak cut at tt.
+* **Reference dead through stage 1.** The floor's pull-down grounded the VFL diode chain while ENB
+  was high, so the servo's reference rose only after the clamp released. The chain now runs from
+  EN on its own node, with a boost during stage 1, and only VFL waits for the clamp.
+* **Node A settles slowly after an enable.** The servo moves VBN at about 7 mV a microsecond and
+  node A moves about 140 mV for each mV of VBN, so the 20 mV left by the VBN copy takes 50 to
+  120 ns to correct. Open.
+
+Undershoot damper
+-----------------
+
+* **74 uA of disabled leakage.** A name clash on one node (a resistor end and a switch gate)
+  shorted an inverter output. The resistor node was renamed.
+* **Filter resistance 2.6 times too large.** res_high_po was sized for about 2 kohm a square, but
+  the kit's is about 325 ohm a square with about 685 ohm in each head. Resized.
+* **Pre-charge could not move the filter.** Only the 10 uA bias drove 2 pF. Switched diode copies
+  and sinks (110 uA during the pulse) were added, and their supply switch widened from 8 to 40 um
+  because it left the gate 20 mV low.
+* **Source device conducted during pre-charge.** The gate pull-up (1 um) and well switch (2 um)
+  could not carry the cascode current, so about 1 mA flowed. They went to 4 and 10 um.
+* **Low gain, 0.55 mA at -40 mV.** Drain-induced barrier lowering in an L = 0.15 sense pfet and
+  the bleed's output conductance ate the difference current as the fold node moved 0.2 V. The
+  sense went to L = 0.25, the bleed to L = 1, the cascode wider and the mirror ratio to 80.
+* **Idle set open-loop.** The idle follows the ratio of bleed to sense at about 80 uA per mV of
+  offset, so ff_hot drifts to 460 uA. A 38-transistor version with a slow idle servo held the
+  idle at 0.20 to 0.24 mA over corners but gave only 1.2 mA at -40 mV, because the idle budget
+  limits the sense current to about 190 uA and only a third of it swings for a 40 mV dip, and it
+  took about 4 us to wake. It was not adopted. Open.
+
+Benches
+-------
+
+* **Parameters in .control.** ngspice does not expand {vdd} inside .control, so a measure with
+  val={vdd/2} failed. Figures are computed with let from measured vectors.
+* **Comparison in let.** `>` in a let expression is taken as an output redirect. The benches use
+  gt and lt.
+* **Simulation time.** The step bench took 2.8 minutes with the overshoot damper alone and
+  6 minutes with the first undershoot damper (163 transistors), because device evaluation is most
+  of the time. The record was shortened to 120 ns after the step, five decay times of the tank.
