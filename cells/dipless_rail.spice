@@ -8,9 +8,9 @@ xud VDDIO VDD VSS EN vbpu vbnu dr_ud
 
 * TEST MODE
 xstep VDD VSS ibstep STEP3 STEP2 STEP1 STEP0 dr_step
-xcmp0 VDD VSS CLK VDD VTH CMP0 dr_cmp
+xcmp0 VDD VSS CLK VDD VTH CMP0 TEST dr_cmp
 xclkb CLK VSS VSS VDD VDD clkb sky130_fd_sc_hd__inv_2
-xcmp1 VDD VSS clkb VDD VTH CMP1 dr_cmp
+xcmp1 VDD VSS clkb VDD VTH CMP1 TEST dr_cmp
 
 * RAIL SENSE
 * The tester reads the die rail here to set VTH, because the board side of the package sits
