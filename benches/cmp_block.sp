@@ -1,6 +1,4 @@
 comparator block bench
-* KIT CELLS
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLIES
 Vrail rail 0 {vdd}
