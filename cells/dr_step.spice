@@ -2,29 +2,43 @@
 
 * REFERENCE
 * The 20 uA from IBSTEP is mirrored up 2.5 times into the pfet diode that biases every bit source.
-XD0 IBSTEP IBSTEP VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XD1 IBSTEP IBSTEP VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM0 PB IBSTEP VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1 PB IBSTEP VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2 PB IBSTEP VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM3 PB IBSTEP VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM4 PB IBSTEP VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP0 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+* The mirror is L = 4 because its drain swings with the rail, and at L = 1 its gds alone was
+* most of the block's 4 mS conductance to the rail.
+XD0 IBSTEP IBSTEP VSS VSS sky130_fd_pr__nfet_01v8 w=16.0 l=4.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XD1 IBSTEP IBSTEP VSS VSS sky130_fd_pr__nfet_01v8 w=16.0 l=4.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM0 PD IBSTEP VSS VSS sky130_fd_pr__nfet_01v8 w=16.0 l=4.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM1 PD IBSTEP VSS VSS sky130_fd_pr__nfet_01v8 w=16.0 l=4.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM2 PD IBSTEP VSS VSS sky130_fd_pr__nfet_01v8 w=16.0 l=4.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM3 PD IBSTEP VSS VSS sky130_fd_pr__nfet_01v8 w=16.0 l=4.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM4 PD IBSTEP VSS VSS sky130_fd_pr__nfet_01v8 w=16.0 l=4.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XP0 PD PD VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XRPB PD PB VSS sky130_fd_pr__res_high_po_0p35 l=10.0
+* PB is filtered from the diode and decoupled to the rail, not to VSS, so the bit sources keep
+* their Vsg through a rail ring.
+XCB VDD PB VDD VDD sky130_fd_pr__pfet_01v8 w=20.0 l=20.0 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* SINK CASCODE BIAS
+* VC is two nfet diodes above VSS, so the sink cascodes hold their sources still while the rail rings.
+* The MOS capacitor keeps VC against the cascodes' Cgd from the rail at 120 MHz.
+XPV VC PB VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XV1 VC VC VN VSS sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XV2 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCV VSS VC VSS VSS sky130_fd_pr__nfet_01v8 w=20.0 l=10.0 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * BIAS DETECT
 * With no IBSTEP current the pfet diode alone would leave PB a few hundred mV below VDD,
-* and the 960 um of bit sources then leak about 1 uA at ff_hot. XPU ties PB to VDD instead.
-XDT DET IBSTEP VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* and the bit sources then leak about 1 uA at ff_hot. XPU ties PB to VDD instead.
+XDT DET IBSTEP VSS VSS sky130_fd_pr__nfet_01v8 w=16.0 l=4.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XDL DET VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDIP DETB DET VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDIN DETB DET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPU PB DETB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Each bit is a pfet source that is steered either into its own gate node or to VSS, so PB
-* never sees a switching edge. The gate node is held by a diode (XR) at 1/10.6 of the sink width,
-* and the sink at full rail then carries 12.4 times the 100 uA of its two source units. XPD is
-* long so that the fall is near the rise. Sinks are L = 0.35 because L = 0.15 loses 13 % of its
-* current over the rail range 1.55 to 2.0 V.
+* never sees a switching edge. The gate node is held by a diode (XR) at 1/12.4 of the sink width.
+* The sinks are cascoded (XK) so that the rail does not reach their drains or, through Cgd,
+* their gates. A source cascode needs 0.3 V more than ss_hot at 1.62 V leaves, so the
+* sources are plain. XPD is long so that the fall is near the rise.
 
 * BIT 0
 XI0P STEPB0 STEP0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -33,11 +47,12 @@ XJ0P STEPD0 STEPB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.14
 XJ0N STEPD0 STEPB0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XC0_0 T0 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
 XC0_1 T0 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XON0 G0 STEPB0 T0 VDD sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-XOFF0 VSS STEPD0 T0 VDD sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+XON0 G0 STEPB0 T0 VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XOFF0 VSS STEPD0 T0 VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPD0 G0 STEPB0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=2.5 ad=0.131 as=0.131 pd=1.48 ps=1.48
-XR0_0 G0 G0 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.35 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XS0_0 VDD G0 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XR0_0 G0 G0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
+XS0_0 K0 G0 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XK0 VDD VC K0 VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.15 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
 * gate wire load across the sink array
 CW0 G0 VSS 15f
 
@@ -50,13 +65,14 @@ XC1_0 T1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.5
 XC1_1 T1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
 XC1_2 T1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
 XC1_3 T1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XON1 G1 STEPB1 T1 VDD sky130_fd_pr__pfet_01v8 w=24.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=2
-XOFF1 VSS STEPD1 T1 VDD sky130_fd_pr__pfet_01v8 w=24.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=2
+XON1 G1 STEPB1 T1 VDD sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=2
+XOFF1 VSS STEPD1 T1 VDD sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=2
 XPD1 G1 STEPB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=2.5 ad=0.261 as=0.261 pd=2.38 ps=2.38
-XR1_0 G1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.35 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XR1_1 G1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.35 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XS1_0 VDD G1 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
-XS1_1 VDD G1 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XR1_0 G1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
+XR1_1 G1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
+XS1_0 K1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XS1_1 K1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XK1 VDD VC K1 VSS sky130_fd_pr__nfet_01v8 w=68.0 l=0.15 ad=9.86 as=9.86 pd=70.32 ps=70.32 nf=8
 * gate wire load across the sink array
 CW1 G1 VSS 25f
 
@@ -73,17 +89,18 @@ XC2_4 T2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.5
 XC2_5 T2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
 XC2_6 T2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
 XC2_7 T2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XON2 G2 STEPB2 T2 VDD sky130_fd_pr__pfet_01v8 w=48.0 l=0.15 ad=6.96 as=6.96 pd=49.16 ps=49.16 nf=4
-XOFF2 VSS STEPD2 T2 VDD sky130_fd_pr__pfet_01v8 w=48.0 l=0.15 ad=6.96 as=6.96 pd=49.16 ps=49.16 nf=4
+XON2 G2 STEPB2 T2 VDD sky130_fd_pr__pfet_01v8 w=24.0 l=0.15 ad=3.48 as=3.48 pd=25.16 ps=25.16 nf=4
+XOFF2 VSS STEPD2 T2 VDD sky130_fd_pr__pfet_01v8 w=24.0 l=0.15 ad=3.48 as=3.48 pd=25.16 ps=25.16 nf=4
 XPD2 G2 STEPB2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=2.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XR2_0 G2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.35 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XR2_1 G2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.35 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XR2_2 G2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.35 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XR2_3 G2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.35 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XS2_0 VDD G2 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
-XS2_1 VDD G2 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
-XS2_2 VDD G2 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
-XS2_3 VDD G2 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XR2_0 G2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
+XR2_1 G2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
+XR2_2 G2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
+XR2_3 G2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
+XS2_0 K2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XS2_1 K2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XS2_2 K2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XS2_3 K2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XK2 VDD VC K2 VSS sky130_fd_pr__nfet_01v8 w=136.0 l=0.15 ad=19.72 as=19.72 pd=140.64 ps=140.64 nf=16
 * gate wire load across the sink array
 CW2 G2 VSS 45f
 
@@ -108,25 +125,26 @@ XC3_12 T3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.
 XC3_13 T3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
 XC3_14 T3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
 XC3_15 T3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XON3 G3 STEPB3 T3 VDD sky130_fd_pr__pfet_01v8 w=96.0 l=0.15 ad=13.92 as=13.92 pd=98.32 ps=98.32 nf=8
-XOFF3 VSS STEPD3 T3 VDD sky130_fd_pr__pfet_01v8 w=96.0 l=0.15 ad=13.92 as=13.92 pd=98.32 ps=98.32 nf=8
+XON3 G3 STEPB3 T3 VDD sky130_fd_pr__pfet_01v8 w=48.0 l=0.15 ad=6.96 as=6.96 pd=50.32 ps=50.32 nf=8
+XOFF3 VSS STEPD3 T3 VDD sky130_fd_pr__pfet_01v8 w=48.0 l=0.15 ad=6.96 as=6.96 pd=50.32 ps=50.32 nf=8
 XPD3 G3 STEPB3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=2.5 ad=1.044 as=1.044 pd=7.78 ps=7.78
-XR3_0 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.35 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XR3_1 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.35 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XR3_2 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.35 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XR3_3 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.35 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XR3_4 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.35 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XR3_5 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.35 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XR3_6 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.35 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XR3_7 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.35 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XS3_0 VDD G3 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
-XS3_1 VDD G3 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
-XS3_2 VDD G3 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
-XS3_3 VDD G3 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
-XS3_4 VDD G3 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
-XS3_5 VDD G3 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
-XS3_6 VDD G3 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
-XS3_7 VDD G3 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XR3_0 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
+XR3_1 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
+XR3_2 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
+XR3_3 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
+XR3_4 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
+XR3_5 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
+XR3_6 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
+XR3_7 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
+XS3_0 K3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XS3_1 K3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XS3_2 K3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XS3_3 K3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XS3_4 K3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XS3_5 K3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XS3_6 K3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XS3_7 K3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XK3 VDD VC K3 VSS sky130_fd_pr__nfet_01v8 w=272.0 l=0.15 ad=39.44 as=39.44 pd=281.28 ps=281.28 nf=32
 * gate wire load across the sink array
 CW3 G3 VSS 85f
 

@@ -75,6 +75,41 @@ Undershoot damper
   limits the sense current to about 190 uA and only a third of it swings for a 40 mV dip, and it
   took about 4 us to wake. It was not adopted. Open.
 
+Step generator
+--------------
+
+* **Slow rise, 9.4 ns.** Switching each bit's pfet source at its supply side kicked the shared bias
+  line, which took about 7 ns to recover. Each source's current is now steered, either into its
+  bit's gate node or to VSS.
+* **Code-15 current followed the rail by 20%.** Drain-voltage sensitivity of the pfet sources and of
+  L = 0.25 sinks. L = 1 sources and L = 0.35 sinks brought it to about 9% from 1.55 to 2.0 V; a
+  pfet cascode ran into triode at 1.55 V and was removed.
+* **Leakage of 1.16 uA at ff_hot.** The L = 0.15 pfets of each bit's second inverter. They went to
+  L = 0.35 at half width (7.5 nA).
+* **Netlist error.** An nfet at w = 0.4 is below the kit's minimum; it is 0.45.
+* **The step generator damped the rail.** In the test-mode bench with the damper disabled the
+  ring-backs were 64.7, 39.5 and 23.6 mV, where the package tank gives 72, 49 and 33 mV, so the
+  disabled count was 2 and not 3. The generator's current followed the rail at 120 MHz (about
+  6 mS), adding damping that a lane does not have.
+
+Comparator
+----------
+
+* **Bare StrongARM with its inputs at VDD.** The input pair's channel charge moved the filtered VTH
+  by 36 to 44 mV peak to peak, and an incomplete tail reset left a memory, so decisions alternated.
+  A tail reset device and a static preamplifier were added.
+* **8 mV of hysteresis.** A NAND latch loaded the StrongARM outputs differently in each state. Equal
+  inverters now drive a NOR latch (about 0.15 mV).
+* **Kickback ripple of 12 mV** with 0.2 pF on VTH. The on-die filter is now 5 pF behind about
+  0.9 kohm.
+* **Offset.** Doubling the preamplifier pair to W = 80 made the offset worse (sigma 2.6 mV), so
+  the pair stays at W = 40. Sigma is 1.72 mV over 19 seeds at tt, against 1 mV; open.
+* **384 uA of leakage at ff_hot.** With the clock stopped low, the comparator on the inverted
+  phase sat evaluating with equal inputs, and both SR latches settled balanced in the operating
+  point, about 130 to 190 uA each. Physically a latch resolves, but the operating point that the
+  benches start from does not. TEST now gates the clock, so the StrongARM rests in reset, and clears
+  the latch; the leakage is 1.35 uA.
+
 Benches
 -------
 
