@@ -47,7 +47,7 @@ XMIBS IBSTEP PT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=
 
 * VBP REPLICA AND FILTER
 * M4 at 1/40, fed 10 uA; M4's larger drain-source voltage brings it to about 350 uA
-XMP4R VBPR VBPR VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMP4R VBPR VBPR VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
 XMS1 NS1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSW1 VBPR ENI NS1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 60 kohm and 1.5 pF plus the M4 gate, corner about 1.5 MHz
@@ -59,7 +59,7 @@ XPUVBP VBP ENI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * A 40x replica runs only during stage 2 and drives VBP through 500 ohm in stage 1 and 5 kohm in
 * stage 2. The second stage averages the rail over a few ns, so the value left at the end is not
 * one instant of a ring.
-XMP4B VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=40 ad=17.4 as=17.98 pd=131.6 ps=136.0
+XMP4B VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=140 l=0.25 nf=40 ad=20.3 as=20.98 pd=153.53 ps=158.67
 * forty copies of the replica's own sink, because the kit bins a 2 um device apart from a wide one
 XMS5_01 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS5_02 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -114,7 +114,7 @@ XTP2 PC2 P2B VBP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 * M4 and M3 copies at 1/2 set VBN in stage 1; the servo then trims the last few mV. The M4 copy
 * is two fingers wider because M4's drain sits lower than the copy's and M4 carries more.
 XSWP3 VS3 P1B VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35
-XMP3C VBNC VBPB VS3 VDD sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=89.28 ps=111.6
+XMP3C VBNC VBPB VS3 VDD sky130_fd_pr__pfet_01v8 w=90 l=0.25 nf=9 ad=13.05 as=16.31 pd=100.44 ps=125.55
 XMN3C VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * Low-Vt transmission gate, because an nfet alone cannot pass about 1.0 V from a 1.62 V gate at ss
 XSWN3 VBNC P1 VBN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,8 +1,8 @@
 .subckt dr_od VDD VSS VBP VBN ENB ASENSE VFL
 
 * SENSE STAGE
-* 12 fingers of 10 um, L 0.25 to keep the drain conductance at node A below the mirror's gm
-XM4 ASENSE VBP VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=12 ad=17.4 as=19.14 pd=133.92 ps=146.56
+* 14 fingers of 10 um, L 0.25 to keep the drain conductance at node A below the mirror's gm
+XM4 ASENSE VBP VDD VDD sky130_fd_pr__pfet_01v8 w=140 l=0.25 nf=14 ad=20.3 as=22.33 pd=156.24 ps=170.99
 * long sink so that its output conductance does not load node A
 XM3 ASENSE VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=22.9 ps=34.35
 
@@ -20,8 +20,9 @@ XM1 VDD ASENSE VSS VSS sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=100 ad=10.875 as=1
 XMFC FG VFL ASENSE VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * a few uA at every corner, and FG sits at VDD while VFL is low
 XMFL FG VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* L 0.35 keeps its off leakage at ff_hot to a few nA
-XMFS ASENSE FG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.45 ps=32.18
+* L 0.35 keeps its off leakage at ff_hot to a few nA. Eight fingers, because the floor current that
+* lifts node A into the first ring-back sets the cut at ss_cold.
+XMFS ASENSE FG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.9 ps=53.63
 
 * DISABLE CLAMP
 XM6 ASENSE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

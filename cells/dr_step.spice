@@ -17,13 +17,21 @@ XRPB PD PB VSS sky130_fd_pr__res_high_po_0p35 l=10.0
 * their Vsg through a rail ring.
 XCB VDD PB VDD VDD sky130_fd_pr__pfet_01v8 w=20.0 l=20.0 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
+* SOURCE CASCODE BIAS
+* PC follows the rail through its diode and its MOS capacitor, so the source drains do too.
+* XPC is sized so that the sources keep about 0.3 V of Vsd at ss_hot, 1.62 V.
+XMC0 PC IBSTEP VSS VSS sky130_fd_pr__nfet_01v8 w=16.0 l=4.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMC1 PC IBSTEP VSS VSS sky130_fd_pr__nfet_01v8 w=16.0 l=4.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPC PC PC VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCP VDD PC VDD VDD sky130_fd_pr__pfet_01v8 w=40.0 l=20.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
 * SINK CASCODE BIAS
 * VC is two nfet diodes above VSS, so the sink cascodes hold their sources still while the rail rings.
 * The MOS capacitor keeps VC against the cascodes' Cgd from the rail at 120 MHz.
 XPV VC PB VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XV1 VC VC VN VSS sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XV2 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCV VSS VC VSS VSS sky130_fd_pr__nfet_01v8 w=20.0 l=10.0 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XV1 VC VC VN VSS sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XV2 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCV VSS VC VSS VSS sky130_fd_pr__nfet_01v8 w=40.0 l=20.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * BIAS DETECT
 * With no IBSTEP current the pfet diode alone would leave PB a few hundred mV below VDD,
@@ -34,117 +42,106 @@ XDIP DETB DET VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd
 XDIN DETB DET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPU PB DETB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Each bit is a pfet source that is steered either into its own gate node or to VSS, so PB
-* never sees a switching edge. The gate node is held by a diode (XR) at 1/12.4 of the sink width.
-* The sinks are cascoded (XK) so that the rail does not reach their drains or, through Cgd,
-* their gates. A source cascode needs 0.3 V more than ss_hot at 1.62 V leaves, so the
-* sources are plain. XPD is long so that the fall is near the rise.
+* Each bit is a cascoded pfet source (XC, XKP) that feeds its gate node for good. The node is held
+* by a diode (XR) at 1/12.4 of the sink width, and XPD shorts it to VSS while the bit is off.
+* There is no series switch, because at ss_hot the source, its cascode and the lvt sink gate
+* (0.88 V) use all of 1.62 V. The cascode keeps the gate node's swing away from PB.
+* The sinks are cascoded (XK) too, so the rail reaches neither their drains nor their gates.
+* XI P is weak and long so that XPD turns on slowly and the fall is near the rise.
 
 * BIT 0
-XI0P STEPB0 STEP0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI0P STEPB0 STEP0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XI0N STEPB0 STEP0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XJ0P STEPD0 STEPB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XJ0N STEPD0 STEPB0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XC0_0 T0 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XC0_1 T0 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XON0 G0 STEPB0 T0 VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XOFF0 VSS STEPD0 T0 VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPD0 G0 STEPB0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=2.5 ad=0.131 as=0.131 pd=1.48 ps=1.48
-XR0_0 G0 G0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
-XS0_0 K0 G0 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
-XK0 VDD VC K0 VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.15 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XC0_0 N0 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XC0_1 N0 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XKP0 G0 PC N0 VDD sky130_fd_pr__pfet_01v8 w=64.0 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=2
+XPD0 G0 STEPB0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR0_0 G0 G0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
+XS0_0 K0 G0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XK0 VDD VC K0 VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.5 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
 * gate wire load across the sink array
 CW0 G0 VSS 15f
 
 * BIT 1
-XI1P STEPB1 STEP1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI1P STEPB1 STEP1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2.0 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XI1N STEPB1 STEP1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XJ1P STEPD1 STEPB1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XJ1N STEPD1 STEPB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC1_0 T1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XC1_1 T1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XC1_2 T1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XC1_3 T1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XON1 G1 STEPB1 T1 VDD sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=2
-XOFF1 VSS STEPD1 T1 VDD sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=2
-XPD1 G1 STEPB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=2.5 ad=0.261 as=0.261 pd=2.38 ps=2.38
-XR1_0 G1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
-XR1_1 G1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
-XS1_0 K1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
-XS1_1 K1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
-XK1 VDD VC K1 VSS sky130_fd_pr__nfet_01v8 w=68.0 l=0.15 ad=9.86 as=9.86 pd=70.32 ps=70.32 nf=8
+XC1_0 N1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XC1_1 N1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XC1_2 N1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XC1_3 N1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XKP1 G1 PC N1 VDD sky130_fd_pr__pfet_01v8 w=128.0 l=0.5 ad=18.56 as=18.56 pd=129.16 ps=129.16 nf=4
+XPD1 G1 STEPB1 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR1_0 G1 G1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
+XR1_1 G1 G1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
+XS1_0 K1 G1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XS1_1 K1 G1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XK1 VDD VC K1 VSS sky130_fd_pr__nfet_01v8 w=68.0 l=0.5 ad=9.86 as=9.86 pd=70.32 ps=70.32 nf=8
 * gate wire load across the sink array
 CW1 G1 VSS 25f
 
 * BIT 2
-XI2P STEPB2 STEP2 VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XI2P STEPB2 STEP2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=2.0 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XI2N STEPB2 STEP2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XJ2P STEPD2 STEPB2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XJ2N STEPD2 STEPB2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC2_0 T2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XC2_1 T2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XC2_2 T2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XC2_3 T2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XC2_4 T2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XC2_5 T2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XC2_6 T2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XC2_7 T2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XON2 G2 STEPB2 T2 VDD sky130_fd_pr__pfet_01v8 w=24.0 l=0.15 ad=3.48 as=3.48 pd=25.16 ps=25.16 nf=4
-XOFF2 VSS STEPD2 T2 VDD sky130_fd_pr__pfet_01v8 w=24.0 l=0.15 ad=3.48 as=3.48 pd=25.16 ps=25.16 nf=4
-XPD2 G2 STEPB2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=2.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XR2_0 G2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
-XR2_1 G2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
-XR2_2 G2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
-XR2_3 G2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
-XS2_0 K2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
-XS2_1 K2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
-XS2_2 K2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
-XS2_3 K2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
-XK2 VDD VC K2 VSS sky130_fd_pr__nfet_01v8 w=136.0 l=0.15 ad=19.72 as=19.72 pd=140.64 ps=140.64 nf=16
+XC2_0 N2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XC2_1 N2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XC2_2 N2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XC2_3 N2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XC2_4 N2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XC2_5 N2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XC2_6 N2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XC2_7 N2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XKP2 G2 PC N2 VDD sky130_fd_pr__pfet_01v8 w=256.0 l=0.5 ad=37.12 as=37.12 pd=258.32 ps=258.32 nf=8
+XPD2 G2 STEPB2 VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XR2_0 G2 G2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
+XR2_1 G2 G2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
+XR2_2 G2 G2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
+XR2_3 G2 G2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
+XS2_0 K2 G2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XS2_1 K2 G2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XS2_2 K2 G2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XS2_3 K2 G2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XK2 VDD VC K2 VSS sky130_fd_pr__nfet_01v8 w=136.0 l=0.5 ad=19.72 as=19.72 pd=140.64 ps=140.64 nf=16
 * gate wire load across the sink array
 CW2 G2 VSS 45f
 
 * BIT 3
-XI3P STEPB3 STEP3 VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XI3P STEPB3 STEP3 VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=2.0 ad=0.974 as=0.974 pd=7.3 ps=7.3
 XI3N STEPB3 STEP3 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XJ3P STEPD3 STEPB3 VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XJ3N STEPD3 STEPB3 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XC3_0 T3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XC3_1 T3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XC3_2 T3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XC3_3 T3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XC3_4 T3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XC3_5 T3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XC3_6 T3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XC3_7 T3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XC3_8 T3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XC3_9 T3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XC3_10 T3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XC3_11 T3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XC3_12 T3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XC3_13 T3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XC3_14 T3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XC3_15 T3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
-XON3 G3 STEPB3 T3 VDD sky130_fd_pr__pfet_01v8 w=48.0 l=0.15 ad=6.96 as=6.96 pd=50.32 ps=50.32 nf=8
-XOFF3 VSS STEPD3 T3 VDD sky130_fd_pr__pfet_01v8 w=48.0 l=0.15 ad=6.96 as=6.96 pd=50.32 ps=50.32 nf=8
-XPD3 G3 STEPB3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=2.5 ad=1.044 as=1.044 pd=7.78 ps=7.78
-XR3_0 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
-XR3_1 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
-XR3_2 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
-XR3_3 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
-XR3_4 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
-XR3_5 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
-XR3_6 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
-XR3_7 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
-XS3_0 K3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
-XS3_1 K3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
-XS3_2 K3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
-XS3_3 K3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
-XS3_4 K3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
-XS3_5 K3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
-XS3_6 K3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
-XS3_7 K3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
-XK3 VDD VC K3 VSS sky130_fd_pr__nfet_01v8 w=272.0 l=0.15 ad=39.44 as=39.44 pd=281.28 ps=281.28 nf=32
+XC3_0 N3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XC3_1 N3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XC3_2 N3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XC3_3 N3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XC3_4 N3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XC3_5 N3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XC3_6 N3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XC3_7 N3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XC3_8 N3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XC3_9 N3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XC3_10 N3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XC3_11 N3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XC3_12 N3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XC3_13 N3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XC3_14 N3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XC3_15 N3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2
+XKP3 G3 PC N3 VDD sky130_fd_pr__pfet_01v8 w=512.0 l=0.5 ad=74.24 as=74.24 pd=516.64 ps=516.64 nf=16
+XPD3 G3 STEPB3 VSS VSS sky130_fd_pr__nfet_01v8 w=16.0 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XR3_0 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
+XR3_1 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
+XR3_2 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
+XR3_3 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
+XR3_4 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
+XR3_5 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
+XR3_6 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
+XR3_7 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
+XS3_0 K3 G3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XS3_1 K3 G3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XS3_2 K3 G3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XS3_3 K3 G3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XS3_4 K3 G3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XS3_5 K3 G3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XS3_6 K3 G3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XS3_7 K3 G3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=34.0 l=0.35 ad=4.93 as=4.93 pd=35.16 ps=35.16 nf=4
+XK3 VDD VC K3 VSS sky130_fd_pr__nfet_01v8 w=272.0 l=0.5 ad=39.44 as=39.44 pd=281.28 ps=281.28 nf=32
 * gate wire load across the sink array
 CW3 G3 VSS 85f
 
