@@ -54,6 +54,14 @@ Overshoot damper and bias
   node A moves about 140 mV for each mV of VBN, so the 20 mV left by the VBN copy takes 50 to
   120 ns to correct. Open.
 
+* **Wider M4 did not buy the cut at ss_cold.** With 14 and 16 fingers of M4 the cut was 30.5 and
+  30.9% (OD and bias alone). Node A falls from 0.68 V to about 0.15 V in the leading dip, and the
+  ring-back is damped mainly by the current that XMFS sources while the floor recovers. Doubling
+  XMFS to 8 fingers gave 35.1%, with M4 at 14 fingers.
+* **Wider floor sense device.** XMFC at w = 2.52 dropped the ss_cold cut to 28.2%; it stays at 0.84.
+* **Shunt current at +40 mV at ss_hot stays near 7.5 mA.** Neither 14 nor 16 fingers of M4 raised it
+  past 7.74 mA, so the limit is not gm4; the M1 to M2 mirror at high current is suspected. Open.
+
 Undershoot damper
 -----------------
 
@@ -91,6 +99,19 @@ Step generator
   ring-backs were 64.7, 39.5 and 23.6 mV, where the package tank gives 72, 49 and 33 mV, so the
   disabled count was 2 and not 3. The generator's current followed the rail at 120 MHz (about
   6 mS), adding damping that a lane does not have.
+
+* **Conductance of 3.6 mS after the first fix.** Sink cascodes, a longer reference mirror and a bias
+  held to the rail took the conductance at 120 MHz from 5.7 to 3.6 mS at tt. The pfet sources' own
+  drain conductance (about 1.4 mS) and a source cascode that went into triode at ss_hot remained,
+  because the source, its cascode and the series switch did not fit above a 0.98 V sink gate in
+  1.62 V. The series switch was removed (each bit's gate node is shorted to VSS while off), and the
+  sinks and their diodes went to low-Vt. The conductance is 0.98 mS at tt, 1.37 at ss_hot and 0.90
+  at ff_hot (step_block bench).
+* **Cascoding the reference mirror** with the sink cascode bias made the conductance worse (4.0 mS),
+  so it was dropped.
+* **Fall edge.** A strong gate pull-down with a fast driver gave a 0.19 ns fall; a weak one left the
+  gate node several hundred mV up while off, so 12.9 mA flowed with STEP low. The pull-down stays
+  strong and its driver is weak and long.
 
 Comparator
 ----------

@@ -21,13 +21,16 @@ run exists yet.
        I1q = 200 uA the shunt gives 4.0 mA at +40 mV at ss_hot, against 6 mA needed.
      - serious
      - Budget the conductance as N·gm4 ≥ 200 mS, at least 8 mA at +40 mV above the pre-step rail.
-     - od_block bench, row od_shunt_40mv at every corner; step bench, rows peak_cut and ring_cut.
+     - od_block bench, row od_shunt_40mv at every corner (7.76 mA at ss_hot, listed as unmet); step
+       bench, rows peak_cut and ring_cut.
    * - R2
      - On the leading 80 mV dip M2 cuts off and M3 pulls node A to about 0.1 V. Recharging it takes
        most of the ring-back's rise, so about 60% of the damping is left.
      - serious
      - A floor on node A about 50 mV below its idle level.
-     - step bench prints a_floor_mv (node A's minimum during the dip against its idle level).
+     - step bench prints a_floor_mv. The floor as built is a flipped follower that catches node A
+       430 to 570 mV below idle and lifts it early in the ring-back; the 50 mV floor was tried and
+       cost gain (design notes). The cut is met at every corner.
    * - R3
      - A replica on the rail rectifies the 120 MHz ring, and a servo fast enough for a 30 ns
        start-up moves the shunt's turn-on by tens of mV during the tail.
@@ -38,7 +41,8 @@ run exists yet.
      - An open-loop replica turns its offset to the main stage into idle current, 0.32 mA per sigma.
      - serious
      - A slow servo compares the main node A with a reference diode carrying I1q/N.
-     - Rows iq_mc and peak_cut_mc over 20 fixed-seed samples; od_block prints i1q_ua.
+     - Rows iq_mc and peak_cut_mc over 20 fixed-seed samples; od_block prints i1q_ua. iq_mc is not
+       met, because the undershoot damper's idle has no servo yet.
    * - R5
      - IBSTEP hung on EN alone leaves the EN-low window with no step, or draws 10 uA of leakage.
      - serious
@@ -72,7 +76,8 @@ run exists yet.
      - serious
      - Two StrongARM comparators on opposite clock phases sample every 1 ns; VTH is set from the
        rail settled with the step on; offset sigma at most 1 mV.
-     - testmode bench at every corner prints count_off; the 8-phase sweep is not run yet.
+     - testmode bench at every corner prints count_off (3 at tt, 2 at the other corners, because the
+       step generator still damps the tank); the 8-phase sweep is not run yet.
    * - R10
      - The VBP filter holds the damper's zero at the pre-step rail, 13.2 mV above the settled rail,
        so a 150 mS shunt cuts the ring-back by 31%, not 40%.
@@ -109,8 +114,9 @@ run exists yet.
      - Each comparator output is captured on the clock edge opposite to its deciding edge (CMP0 on
        the falling edge, CMP1 on the rising edge), which leaves half a period less the decision time
        for setup and a whole period for hold.
-     - rtl/dr_seq.sv; testmode bench; the flow's input delays from dr_cmp's measured decision
-       times are not built yet.
+     - rtl/dr_seq.sv; testmode bench (its logic has no delays, so it does not show the margin);
+       the flow's input delays from dr_cmp's decision times (0.38 to 0.72 ns at 5 mV overdrive,
+       cmp_block bench) are not built yet.
    * - S3
      - The tester sees only the board side of the 0.66 ohm, 12.4 mV above the die rail with the
        step on, so VTH lands 37 mV above the settled rail and a good die counts a drop of 1.
@@ -122,6 +128,8 @@ run exists yet.
      - A tenth-of-R pre-charge pulse of 20 ns leaves 57 mV on VBP at 40 ns, and the servo's filter
        starts at 0 V, so the wake case has almost no cut.
      - serious
-     - A staged, lower pre-charge resistance, the servo's node-A filter pre-charged too, and the
-       servo widened during the pulse.
-     - wake bench (wake_cut); bias_startup is not built yet.
+     - A staged pre-charge of VBP through 500 ohm then 5 kohm from a 40x replica, VBN from M4 and M3
+       copies through a low-Vt transmission gate, the servo's node-A filter held at the reference,
+       and the servo widened during the pulse.
+     - wake bench: 34.1% cut at ss_cold and 2.0 mV of enable disturbance. Node A still takes 50 to
+       120 ns to settle, so bias_startup (not built yet) is expected to miss.
