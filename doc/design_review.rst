@@ -131,5 +131,6 @@ run exists yet.
      - A staged pre-charge of VBP through 500 ohm then 5 kohm from a 40x replica, VBN from M4 and M3
        copies through a low-Vt transmission gate, the servo's node-A filter held at the reference,
        and the servo widened during the pulse.
-     - wake bench: 34.1% cut at ss_cold and 2.0 mV of enable disturbance. Node A still takes 50 to
+     - wake bench: 34.1% cut at ss_cold (row wake_cut), and the project's row wake_disturb holds the
+       enable's rail disturbance to 5 mV at every corner (2.0 to 3.1 mV). Node A still takes 50 to
        120 ns to settle, so bias_startup (not built yet) is expected to miss.

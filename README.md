@@ -56,6 +56,7 @@ wire loads; nothing is drawn or extracted yet). The mismatch rows are 20 fixed-s
 | Quiescent current under mismatch, worst of 20 | at most 1.0 mA | 2.67 mA | | | | quiescent | not met |
 | Negative peak cut (stretch) | at least 15% | 6.4% | 3.9% | 3.0% | 6.8% | step | not met |
 | OD shunt current at +40 mV (own row) | at least 8 mA | 9.80 mA | 9.77 mA | 7.76 mA | 8.47 mA | od_block | not met |
+| Rail disturbance of EN rising (own row) | at most 5 mV | 2.8 mV | 2.0 mV | 3.1 mV | 2.4 mV | wake | met |
 
 The raw figures behind the ratios, from the same run (step bench):
 
