@@ -82,6 +82,16 @@ Undershoot damper
   idle at 0.20 to 0.24 mA over corners but gave only 1.2 mA at -40 mV, because the idle budget
   limits the sense current to about 190 uA and only a third of it swings for a 40 mV dip, and it
   took about 4 us to wake. It was not adopted. Open.
+* **Larger units alone do not hold the idle.** With mismatch on, the block's idle at tt was within
+  3% of 184 uA for 12 of 20 seeds and 305 uA to 2.09 mA for the other 8 (ud_block bench). By the
+  kit's matching figures the 1.25/0.5 pfet_g5v0d10v5 diode that sets the mirror ratio of 80 scatters
+  about 15 mV, and the replica and nfet diode about 3.5 mV each, against about 0.6 mV that would keep
+  the idle under 0.3 mA. Two versions with four-unit diodes and larger sense and bleed units lost
+  the balance of sense and bleed (idle 2 and 23 mA), because any change of geometry moves that
+  balance by a few percent. A slow servo that compares a copy of the mirror current with a bias
+  current and trims a small part of the bleed is the planned fix.
+* **Source current at -40 mV over corners.** 2.04 mA at tt, 1.73 at ss_cold, 1.12 at ss_hot and
+  1.72 at ff_hot (ud_block bench), so the 2 mA budget holds at tt only. Open.
 
 Step generator
 --------------
