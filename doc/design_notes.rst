@@ -117,6 +117,14 @@ Step generator
   1.62 V. The series switch was removed (each bit's gate node is shorted to VSS while off), and the
   sinks and their diodes went to low-Vt. The conductance is 0.98 mS at tt, 1.37 at ss_hot and 0.90
   at ff_hot (step_block bench).
+* **Full scale 5 to 11% low and corner-dependent.** With a narrow gate diode against wide
+  multi-finger sinks the ratio moved about 4% between tt and ff_hot, and regular-Vt sink cascodes
+  left the sinks 0.37 to 0.44 V of Vds, near triode at the hot corners. One diode finger as wide as a
+  sink finger holds the ratio within 0.6% over corners, and low-Vt sink cascodes give the sinks 0.5
+  to 0.66 V. Code 15 is now 18.85 mA at tt and at least 18.42 mA at every corner, which restored the
+  disabled test-mode count of 3 at ss_hot and ff_hot; the conductance rose to 1.0 to 1.7 mS.
+* **Fall edge of 1.9 to 2.6 ns at ss_hot after the resize.** The gate pull-down must sink the larger
+  source current too. A short pull-down (w = 3, l = 0.25) gives 0.98 ns.
 * **Cascoding the reference mirror** with the sink cascode bias made the conductance worse (4.0 mS),
   so it was dropped.
 * **Fall edge.** A strong gate pull-down with a fast driver gave a 0.19 ns fall; a weak one left the
