@@ -1,7 +1,7 @@
 .subckt dr_ud VDDIO VDD VSS EN VBPU VBNU
 
 * SENSE REPLICA AND FILTER
-Xreplica VBPU VBPU VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; one unit, so M4 runs at 17 x 10 uA
+Xreplica VBPU VBPU VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; one unit, so the sense runs at 17 x 10 uA
 Xrfilter VBPU vgate VSS sky130_fd_pr__res_high_po_0p35 l=27.5 ; 26 kohm against 2 pF and the sense gates, 2.6 MHz at typical
 Xcfilter vgate VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; large against the sense gates, which couple to the rail
 

@@ -147,7 +147,7 @@ Comparator
   phase sat evaluating with equal inputs, and both SR latches settled balanced in the operating
   point, about 130 to 190 uA each. Physically a latch resolves, but the operating point that the
   benches start from does not. TEST now gates the clock, so the StrongARM rests in reset, and clears
-  the latch; the leakage is 1.35 uA.
+  the latch; the macro then leaked 1.35 uA at ff_hot (leakage bench).
 
 Benches
 -------

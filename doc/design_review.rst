@@ -76,8 +76,9 @@ run exists yet.
      - serious
      - Two StrongARM comparators on opposite clock phases sample every 1 ns; VTH is set from the
        rail settled with the step on; offset sigma at most 1 mV.
-     - testmode bench at every corner prints count_off (3 at tt, 2 at the other corners, because the
-       step generator still damps the tank); the 8-phase sweep is not run yet.
+     - testmode bench at every corner prints count_off (3 at tt, ss_hot and ff_hot, 2 at ss_cold,
+       where the step generator's remaining damping keeps the third ring-back under 25 mV); the
+       8-phase sweep is not run yet.
    * - R10
      - The VBP filter holds the damper's zero at the pre-step rail, 13.2 mV above the settled rail,
        so a 150 mS shunt cuts the ring-back by 31%, not 40%.

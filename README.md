@@ -46,29 +46,29 @@ wire loads; nothing is drawn or extracted yet). The mismatch rows are 20 fixed-s
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| Positive peak cut, 20 mA step | at least 30% | 65.8% | 34.2% | 54.5% | 52.9% | step | met |
-| Ring time cut (settled ± 10 mV) | at least 35% | 81.7% | 66.9% | 82.7% | 74.8% | step | met |
+| Positive peak cut, 20 mA step | at least 30% | 65.7% | 34.2% | 54.5% | 52.9% | step | met |
+| Ring time cut (settled ± 10 mV) | at least 35% | 81.7% | 66.8% | 82.7% | 74.7% | step | met |
 | Enabled quiescent current | at most 1.0 mA | 0.735 mA | | | | quiescent | met |
-| Disabled leakage | at most 2 uA | | | | 1.35 uA | leakage | met |
+| Disabled leakage | at most 2 uA | | | | 1.38 uA | leakage | met |
 | Peak cut, step 40 ns after EN | at least 27% | | 34.1% | | | wake | met |
-| Test-mode count drop | at least 2 | 3 | 1 | 2 | 1 | testmode | not met |
+| Test-mode count drop | at least 2 | 3 | 1 | 3 | 2 | testmode | not met |
 | Peak cut under mismatch, worst of 20 | at least 30% | 57.4% | | | | step | met |
 | Quiescent current under mismatch, worst of 20 | at most 1.0 mA | 2.67 mA | | | | quiescent | not met |
 | Negative peak cut (stretch) | at least 15% | 6.4% | 3.9% | 3.0% | 6.8% | step | not met |
 | OD shunt current at +40 mV (own row) | at least 8 mA | 9.80 mA | 9.77 mA | 7.76 mA | 8.47 mA | od_block | not met |
-| Rail disturbance of EN rising (own row) | at most 5 mV | 2.8 mV | 2.0 mV | 3.1 mV | 2.4 mV | wake | met |
+| Rail disturbance of EN rising (own row) | at most 5 mV | 2.8 mV | 2.0 mV | 3.2 mV | 2.4 mV | wake | met |
 
 The raw figures behind the ratios, from the same run (step bench):
 
 | Corner | Positive peak on / off | Negative peak on / off | Ring time on / off | Node A in the dip |
 |---|---|---|---|---|
 | tt | 25.8 / 75.4 mV | 86.6 / 92.5 mV | 8.3 / 45.2 ns | -519 mV |
-| ss_cold | 49.7 / 75.5 mV | 88.9 / 92.6 mV | 15.0 / 45.2 ns | -567 mV |
-| ss_hot | 34.4 / 75.5 mV | 89.8 / 92.6 mV | 7.8 / 45.2 ns | -476 mV |
-| ff_hot | 35.5 / 75.4 mV | 86.3 / 92.5 mV | 11.4 / 45.2 ns | -432 mV |
+| ss_cold | 49.7 / 75.4 mV | 88.9 / 92.5 mV | 15.0 / 45.2 ns | -566 mV |
+| ss_hot | 34.4 / 75.4 mV | 89.7 / 92.5 mV | 7.8 / 45.2 ns | -476 mV |
+| ff_hot | 35.5 / 75.3 mV | 86.2 / 92.5 mV | 11.4 / 45.2 ns | -432 mV |
 
 In test mode (testmode bench, code 15) the counts with EN high and low are 0 and 3 at tt, 1 and 2
-at ss_cold, 0 and 2 at ss_hot, and 1 and 2 at ff_hot. The quiescent current at tt is 0.688 mA
+at ss_cold, 0 and 3 at ss_hot, and 1 and 3 at ff_hot. The quiescent current at tt is 0.688 mA
 from VDD and 0.047 mA from VDDIO. The model, stability, start-up and sequencer rows have no bench
 yet; signoff/pending lists them with every unmet row.
 
