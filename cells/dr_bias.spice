@@ -23,22 +23,26 @@ XXRD ENI D3 VSS VSS VDD VDD READY sky130_fd_sc_hd__xor2_1
 XNCL ENI P1B VSS VSS VDD VDD ENB sky130_fd_sc_hd__nand2_1
 
 * BIAS INPUT
+* L = 1 throughout the bias mirrors, for matching and output resistance
 XMNB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * holds the mirror gates still when the pre-charge sinks switch
 XCIB IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * PFET MASTER
+* 10 uA into a pfet diode whose gate PD feeds every pfet mirror below; ENI switches it off
 XMS2 NS2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSW2 PD ENI NS2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPD PD PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPUPD PD ENI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * UNDERSHOOT DAMPER BIAS
+* 10 uA sourced into VBNU and 10 uA sunk from VBPU, both 1:1 copies that stop with EN
 XMVBNU VBNU PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS3 NS3 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSW3 VBPU ENI NS3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * STEP GENERATOR BIAS
+* Twice the 10 uA, so IBSTEP carries 20 uA; TEST alone switches it, whatever EN is
 XMS4 NS4 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSW4 PT TEST NS4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPT PT PT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -166,6 +170,7 @@ XN2B NB2 O2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58
 XSN2B NB2 P2 O3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOADS
+* VBP and VBN run the length of the shunt array
 Cwire_vbp VBP VSS 20f
 Cwire_vbn VBN VSS 20f
 .ends

@@ -25,8 +25,10 @@ XMFL FG VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 
 XMFS ASENSE FG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.9 ps=53.63
 
 * DISABLE CLAMP
+* minimum size; it only holds node A at VSS against leakage while ENB is high
 XM6 ASENSE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOAD
+* node A runs to all hundred gates of the M1 array
 Cwire_a ASENSE VSS 10f
 .ends

@@ -50,6 +50,9 @@ Overshoot damper and bias
 * **Reference dead through stage 1.** The floor's pull-down grounded the VFL diode chain while ENB
   was high, so the servo's reference rose only after the clamp released. The chain now runs from
   EN on its own node, with a boost during stage 1, and only VFL waits for the clamp.
+* **VBP left off by the pre-charge replica.** The 40x pre-charge replica sits 5 to 11 mV below the
+  filter's replica, so after the pulse VBP drifts back with the filter's 90 ns time constant (78 ns
+  to settle at ff_hot). Open.
 * **Node A settles slowly after an enable.** The servo moves VBN at about 7 mV a microsecond and
   node A moves about 140 mV for each mV of VBN, so the 20 mV left by the VBN copy takes 50 to
   120 ns to correct. Open.
@@ -143,6 +146,9 @@ Comparator
   0.9 kohm.
 * **Offset.** Doubling the preamplifier pair to W = 80 made the offset worse (sigma 2.6 mV), so
   the pair stays at W = 40. Sigma is 1.72 mV over 19 seeds at tt, against 1 mV; open.
+* **Systematic offset of -5.1 mV at ff_hot** (cmp_block bench, one sample), against -1.6 mV at tt
+  and -1.0 mV at ss_hot. Kickback through the preamplifier's gate-drain capacitance is suspected;
+  it is not explained yet. Open.
 * **384 uA of leakage at ff_hot.** With the clock stopped low, the comparator on the inverted
   phase sat evaluating with equal inputs, and both SR latches settled balanced in the operating
   point, about 130 to 190 uA each. Physically a latch resolves, but the operating point that the

@@ -54,7 +54,10 @@ run exists yet.
      - serious
      - A well switched to the higher rail, and the gate pulled to that well unless VDDIO is present
        and EN is high.
-     - In the dr_ud schematic; the sequencing bench is not built yet.
+     - In the dr_ud schematic, for the g5v0d10v5 source device, diode and pull-up; the core pfet_01v8
+       sense, replica and switches keep their bodies on VDD, because none of them reaches VDDIO.
+       The sequencing bench is not built yet (a tt transient of dr_ud alone, run while designing,
+       drew 0.3 nA from VDD with VDDIO at 0 and EN low, and 0.9 nA with VDD at 0).
    * - R7
      - An nfet sense between node A' and VDD leaves the UD dead at ss, 0 C, VDD 1.98 V, VDDIO 3.0 V,
        and a 0.9 mm source device has its pole near 45 MHz.
