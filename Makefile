@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all cosim lint unit step signoff test clean
+.PHONY: all cosim lint unit step signoff test crossings clean
 
 all: cosim
 
@@ -29,6 +29,20 @@ signoff: cosim
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
 
 test: lint unit signoff
+
+# CROSSINGS: each block's shortest bench at the corners that the signed-off ones miss; outside CI,
+# with failures kept in the logs (make -j4 crossings)
+CROSSING_CORNERS := ss_cold_highvdd ff_hot_lowvdd ss_rc_low ff_rc_high
+CROSSING_BENCHES := od_block ud_block step_block cmp_block stab
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench)@$(corner).log))
+
+crossings: $(CROSSING_RUNS)
+	@grep -h "^[a-z_]* [a-z_]*:" $^ || true
+
+build/crossings/%.log: cosim
+	mkdir -p $(@D)
+	-signoff sim signoff/crossings/crossings.toml $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) \
+	  --samples 0 --out build/crossings/$* > $@ 2>&1
 
 clean:
 	rm -rf build

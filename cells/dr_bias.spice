@@ -54,14 +54,16 @@ XMIBS IBSTEP PT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=
 XMP4R VBPR VBPR VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
 XMS1 NS1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSW1 VBPR ENI NS1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 60 kohm and 1.5 pF plus the M4 gate, corner about 1.5 MHz
-XRF VBPR VBP VSS sky130_fd_pr__res_high_po_0p35 l=64
-XCF VBP VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* About 3 pF, so that M4's gate-source capacitance couples only about 7% of a rail step onto VBP;
+* with 1.5 pF it coupled 13% and the shunt gave 7.7 mA at +40 mV at ss_hot. 30 kohm puts the corner
+* near 1.8 MHz.
+XRF VBPR VBP VSS sky130_fd_pr__res_high_po_0p35 l=32
+XCF VBP VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 XPUVBP VBP ENI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VBP PRE-CHARGE
-* A 40x replica runs only during stage 2 and drives VBP through 500 ohm in stage 1 and 5 kohm in
-* stage 2. The second stage averages the rail over a few ns, so the value left at the end is not
+* A 40x replica runs only during stage 2 and drives VBP through about 300 ohm in stage 1 and 2.5 kohm
+* in stage 2, scaled to the 3 pF hold. The second stage averages the rail over a few ns, so the value left at the end is not
 * one instant of a ring.
 XMP4B VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=140 l=0.25 nf=40 ad=20.3 as=20.98 pd=153.53 ps=158.67
 * forty copies of the replica's own sink, because the kit bins a 2 um device apart from a wide one
@@ -107,12 +109,12 @@ XMS5_39 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 p
 XMS5_40 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSW5 VBPB P2 NS5 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.45 ps=32.18
 XPUB VBPB P2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR1 VBPB PC1 VSS sky130_fd_pr__res_high_po_1p41 l=2
+XR1 VBPB PC1 VSS sky130_fd_pr__res_high_po_2p85 l=2
 XTN1 PC1 P1 VBP VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XTP1 PC1 P1B VBP VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XR2 VBPB PC2 VSS sky130_fd_pr__res_high_po_0p35 l=5
-XTN2 PC2 P2 VBP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTP2 PC2 P2B VBP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR2 VBPB PC2 VSS sky130_fd_pr__res_high_po_0p69 l=5
+XTN2 PC2 P2 VBP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTP2 PC2 P2B VBP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VBN PRE-CHARGE
 * M4 and M3 copies at 1/2 set VBN in stage 1; the servo then trims the last few mV. The M4 copy

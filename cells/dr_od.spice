@@ -16,13 +16,15 @@ XM1 VDD ASENSE VSS VSS sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=100 ad=10.875 as=1
 * Flipped follower. XMFC idles near 0.13 uA against the always-on XMFL, so XMFS stays off at idle
 * and node A keeps its gain. When the leading dip starves M4, FG falls and XMFS sources M3's excess.
 * FG returns over a few ns, which lifts node A into the ring-back and turns the shunt on early.
-* long channel keeps the drain-induced barrier lowering from moving the trip point
-XMFC FG VFL ASENSE VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Long channel keeps the drain-induced barrier lowering from moving the trip point. Width 1.0 balances
+* how fast FG falls at ff_hot against how long it stays low at ss_cold.
+XMFC FG VFL ASENSE VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * a few uA at every corner, and FG sits at VDD while VFL is low
 XMFL FG VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* L 0.35 keeps its off leakage at ff_hot to a few nA. Eight fingers, because the floor current that
-* lifts node A into the first ring-back sets the cut at ss_cold.
-XMFS ASENSE FG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.9 ps=53.63
+* It must source M3's excess, about 250 uA at ss_cold when the dip starves M4, with its gate no lower
+* than node A; at half the width it ran out of current there and node A fell to 0.11 V. L 0.25 gives
+* that current for less gate load on FG than L 0.35, and still leaks only nA at ff_hot.
+XMFS ASENSE FG VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=16 ad=11.6 as=13.05 pd=85.8 ps=96.53
 
 * DISABLE CLAMP
 * minimum size; it only holds node A at VSS against leakage while ENB is high

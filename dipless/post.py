@@ -47,7 +47,9 @@ def main(argv=None):
         return 1
 
     if args.bench == "wake":
-        figures = {"pos_cut_pct": figures["pos_cut_pct"]}
+        # how far the enabled rail stays inside the disabled one, on the worse of its two peaks
+        better = min(disabled.positive - enabled.positive, disabled.negative - enabled.negative)
+        figures = {"pos_cut_pct": figures["pos_cut_pct"], "better_mv": better * 1e3}
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
     print(f"step_at_ns = {start * 1e9:.3f}")
