@@ -63,8 +63,8 @@ XPUVBP VBP ENI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 
 * VBP PRE-CHARGE
 * A 40x replica runs only during stage 2 and drives VBP through about 300 ohm in stage 1 and 2.5 kohm
-* in stage 2, scaled to the 3 pF hold. The second stage averages the rail over a few ns, so the value left at the end is not
-* one instant of a ring.
+* in stage 2, scaled to the 3 pF hold. The second stage averages the rail over a few ns, so the value
+* left at the end is not one instant of a ring.
 XMP4B VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=140 l=0.25 nf=40 ad=20.3 as=20.98 pd=153.53 ps=158.67
 * forty copies of the replica's own sink, because the kit bins a 2 um device apart from a wide one
 XMS5_01 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
