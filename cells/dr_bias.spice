@@ -65,7 +65,47 @@ XPUVBP VBP ENI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * A 40x replica runs only during stage 2 and drives VBP through about 300 ohm in stage 1 and 2.5 kohm
 * in stage 2, scaled to the 3 pF hold. The second stage averages the rail over a few ns, so the value
 * left at the end is not one instant of a ring.
-XMP4B VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=140 l=0.25 nf=40 ad=20.3 as=20.98 pd=153.53 ps=158.67
+* forty copies of the filter's replica, because the kit bins one wide device apart from these
+XMP4B_01 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_02 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_03 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_04 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_05 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_06 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_07 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_08 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_09 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_10 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_11 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_12 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_13 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_14 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_15 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_16 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_17 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_18 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_19 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_20 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_21 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_22 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_23 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_24 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_25 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_26 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_27 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_28 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_29 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_30 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_31 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_32 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_33 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_34 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_35 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_36 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_37 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_38 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_39 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
+XMP4B_40 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.68 ps=7.68
 * forty copies of the replica's own sink, because the kit bins a 2 um device apart from a wide one
 XMS5_01 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS5_02 NS5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -122,8 +162,10 @@ XTP2 PC2 P2B VBP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=
 XSWP3 VS3 P1B VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35
 XMP3C VBNC VBPB VS3 VDD sky130_fd_pr__pfet_01v8 w=90 l=0.25 nf=9 ad=13.05 as=16.31 pd=100.44 ps=125.55
 XMN3C VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* Low-Vt transmission gate, because an nfet alone cannot pass about 1.0 V from a 1.62 V gate at ss
-XSWN3 VBNC P1 VBN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Low-Vt transmission gate, because an nfet alone cannot pass about 1.0 V from a 1.62 V gate at ss.
+* Both halves have the same gate area, so their charge cancels when stage 1 ends; a 4 um nfet
+* against the 16 um pfet left VBN 13 mV high.
+XSWN3 VBNC P1 VBN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XSWN3P VBNC P1B VBN VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XPDN VBN ENN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCVBN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5

@@ -51,11 +51,12 @@ Overshoot damper and bias
   was high, so the servo's reference rose only after the clamp released. The chain now runs from
   EN on its own node, with a boost during stage 1, and only VFL waits for the clamp.
 * **VBP left off by the pre-charge replica.** The 40x pre-charge replica sits 5 to 11 mV below the
-  filter's replica, so after the pulse VBP drifts back with the filter's 90 ns time constant (78 ns
-  to settle at ff_hot). Open.
-* **Node A settles slowly after an enable.** The servo moves VBN at about 7 mV a microsecond and
-  node A moves about 140 mV for each mV of VBN, so the 20 mV left by the VBN copy takes 50 to
-  120 ns to correct. Open.
+  filter's replica, so after the pulse VBP drifts back with the filter's time constant. Open, and
+  part of the start-up miss below.
+* **Node A settles slowly after an enable.** The first estimate, 50 to 120 ns, was read from the
+  wake bench, where node A is never compared with its settled value. The startup bench compares it
+  with a copy that runs from its operating point, and node A is still 118 mV low 300 ns after EN at
+  tt (86 mV at ss_cold). See the start-up section below.
 
 * **Wider M4 did not buy the cut at ss_cold.** With 14 and 16 fingers of M4 the cut was 30.5 and
   30.9% (OD and bias alone). Node A falls from 0.68 V to about 0.15 V in the leading dip, and the
@@ -63,7 +64,33 @@ Overshoot damper and bias
   XMFS to 8 fingers gave 35.1%, with M4 at 14 fingers.
 * **Wider floor sense device.** XMFC at w = 2.52 dropped the ss_cold cut to 28.2%; it stays at 0.84.
 * **Shunt current at +40 mV at ss_hot stays near 7.5 mA.** Neither 14 nor 16 fingers of M4 raised it
-  past 7.74 mA, so the limit is not gm4; the M1 to M2 mirror at high current is suspected. Open.
+  past 7.74 mA, so the limit is not gm4. The mirror was not the cause either. With the bias held
+  at its idle values (stab bench, peak point) the same +40 mV gives 10.3 mA at ss_hot, and in
+  od_block the shunt current peaks 2 ns after the step and then sags. M4's gate-source capacitance
+  (about 0.23 pF) against the 1.5 pF VBP hold couples 13% of a rail step onto VBP, so M4 sees only
+  87% of the step. A 5 pF hold gave 9.0 mA, and the 3 pF hold that was kept gives 8.54 mA at ss_hot
+  and 10.7 to 10.9 mA at tt and ss_cold (od_block, schematic).
+* **A larger VBP hold broke the wake.** With 5 pF and the old pre-charge, the 400 uA replica and the
+  5 kohm stage-2 path left VBP 170 mV above its replica when the pulse ended (startup bench, tt),
+  and with 3 pF the wake cut at ss_cold fell to 13.7% and the enable disturbed the rail by 7.2 mV at
+  tt (wake bench). The stage-1 resistor, the stage-2 resistor and the stage-2 transmission gate were
+  scaled to the 3 pF hold, which restored 40.4% at ss_cold and 1.8 to 3.3 mV (wake bench,
+  schematic).
+* **First ring-back late at ss_cold (34%).** In the leading dip M4 falls from 330 to 96 uA, and the
+  floor's XMFS could source only 230 uA with its gate at node A's level, so node A fell to 0.11 V and
+  sat near 0.31 V until the rail came back. Node A reached its idle level only as the rail crossed
+  the pre-step level, 1.5 ns later than at tt. The attempts, from the OD and bias alone on the bench
+  rail (first ring-back above the settled rail, disabled 75.4 mV):
+
+  - The floor's reference diode as four copies of XMFC, so the trip point tracks: 52.3 mV at
+    ss_cold, worse, because the floor was still out of current.
+  - XMFS twice as wide at L = 0.35: 44.3 mV at ss_cold, but 43.1 and 49.2 mV at ss_hot and ff_hot,
+    because the doubled gate slowed FG.
+  - XMFS at L = 0.25, 16 fingers, with XMFC at w = 1.0: 44.0 mV at ss_cold and 36.3 mV at ff_hot;
+    with the 3 pF VBP hold, 42.6 mV at ss_cold. Kept.
+
+  The full step bench gives a 43.3% cut at ss_cold (schematic). Wider XMFS (20 fingers) gave
+  39.5 mV at ss_cold but 45.3 mV at ff_hot.
 
 Undershoot damper
 -----------------
@@ -165,3 +192,41 @@ Benches
 * **Simulation time.** The step bench took 2.8 minutes with the overshoot damper alone and
   6 minutes with the first undershoot damper (163 transistors), because device evaluation is most
   of the time. The record was shortened to 120 ns after the step, five decay times of the tank.
+
+Stability and start-up
+----------------------
+
+* **Double injection at a supply pin reads zero.** A damper meets the rail at a one-port, so the two
+  injections of Middlebrook's method give a return ratio of exactly zero there, whatever the
+  circuit. The stab bench reads the damper loops as the impedance ratio Z_rail·Y_damper from the
+  voltage injection alone, and the servo loop, which breaks at M3's gate, from both injections.
+* **Peak point needs the slow loops held.** An AC analysis linearises at a DC point, where the VBP
+  filter and the servo cancel any rail offset. The peak-current point therefore gets a second OD on
+  its own bench rail, 40 mV above the idle rail, with its bias pins held at the idle values of the
+  same run, as they are through a ring. The undershoot damper's filter and servo are inside dr_ud,
+  so its peak point is not built. Its idle loop gain stays under 1 at every frequency (ud_pm_deg
+  prints 180), which is the case where its margin is least informative.
+* **Margins found.** The OD loop has 72 to 87 degrees at idle and 60 to 63 degrees at the peak point,
+  crossing near 130 and 220 to 255 MHz; the servo has 74 to 78 degrees near 170 to 350 kHz (stab
+  bench, schematic, all four corners). The idle pole of node A was feared near 20 MHz, but the loop
+  crosses at the tank's resonance, where the rail is resistive, so the lag of node A costs less
+  phase than a single-pole estimate gives.
+* **Start-up misses 40 ns.** M2 idles near 0.7 uA, so node A moves about 470 mV for each mV of VBP
+  and about 200 mV for each mV of VBN. A settle within 10 mV needs VBP within about 20 uV and VBN
+  within about 50 uV, which no pre-charge copy lands, and the VBP filter needs hundreds of ns to
+  settle after any landing error. The servo cannot finish the job in the pulse either, because a
+  loop fast enough to settle 40 mV to 50 uV in 40 ns would cross above node A's idle pole. The
+  attempts (startup bench, tt, schematic):
+
+  - The 1.5 pF hold with the pre-charge of the first circuit: node A sits on the floor, 118 mV low,
+    300 ns after EN. VBN lands 38 mV high, 6.5 mV from the copy and 13 mV from the charge that the
+    unbalanced low-Vt transmission gate injects when stage 1 ends.
+  - A 5 pF hold with a stronger pre-charge: VBP lands within 15 mV of its replica, but the VBN copy,
+    whose gate is the 40x replica, lands 90 mV low while that replica carries the hold's charge, and
+    node A stays above 0.9 V.
+  - A balanced transmission gate (both halves 16 um by 0.35 um) with the 3 pF hold: see below.
+
+  The way out is a lower K = gm4/gm2, nearer the 25 to 60 of the plan, with M2 at several uA. That
+  also raises node A's idle pole, but the shunt's large-signal current then has to come from M4,
+  within the idle budget. It is not done here, so bias_startup stays on the pending list.
+

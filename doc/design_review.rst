@@ -138,3 +138,102 @@ run exists yet.
      - wake bench: 34.1% cut at ss_cold (row wake_cut), and the project's row wake_disturb holds the
        enable's rail disturbance to 5 mV at every corner (2.0 to 3.1 mV). Node A still takes 50 to
        120 ns to settle, so bias_startup (not built yet) is expected to miss.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read at its netlists and its step and test-mode waves at tt and ss_cold. The
+findings below are the repairs that followed, with the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ss_cold node A falls to 0.11 V in the leading dip and reaches its idle level only as the
+       rail crosses the pre-step level, so the first ring-back is 49.7 mV against 75.4 mV (34.2%).
+     - serious
+     - The floor's XMFS could source only 230 uA there. It is now 16 fingers at L = 0.25 with
+       XMFC at w = 1.0, and the 3 pF VBP hold of C7 helps too.
+     - step bench at every corner (43.3% at ss_cold, schematic); the extracted row peak_cut.
+   * - C2
+     - Test mode at ss_cold counts 2 with EN low: the window starts 70 ns after the last rail event,
+       the step is 4% low and the comparator's offset sigma is 1.72 mV.
+     - serious
+     - 110 ns of quiet rail before each START, the step's full scale held within 2%, the comparator's
+       offset brought under 1 mV, and margins printed.
+     - testmode bench at every corner (ring_count and the project's count rows); step_block and
+       cmp_block rows.
+   * - C3
+     - The undershoot damper's idle is open loop, so iq_mc reads 2.67 mA at one sample.
+     - serious
+     - An idle servo with a fast phase in the enable pulse and a slow one after it, and a planted fault
+       that swaps its inputs.
+     - iq_mc over 20 samples; ud_block's idle row and its fault; wake sweep prints the idle.
+   * - C4
+     - Node A is far from its settled value long after EN.
+     - serious
+     - Not mended. With M2 near 0.7 uA, node A moves about 470 mV for each mV of VBP, so no
+       pre-charge lands it within 10 mV; three attempts are in the design notes.
+     - startup bench at every corner (bias_startup, pending), with a settled copy as the reference.
+   * - C5
+     - od_block probed M1 through its device name, which an extracted netlist renumbers.
+     - moderate
+     - Benches probe ports, series sources and nets; od_block reads M1's idle through a bench copy.
+     - od_block on the extracted dr_od (od_shunt_40mv, dr_od configuration).
+   * - C6
+     - The undershoot damper gives 1.1 to 1.7 mA at -40 mV off tt, and neg_cut is 3 to 7%.
+     - moderate
+     - Idle budget spent on gain once the servo holds the idle.
+     - ud_block row on the source current at -40 mV at every corner; neg_cut (stretch).
+   * - C7
+     - od_shunt_40mv is 7.76 mA at ss_hot.
+     - moderate
+     - The cause was the VBP hold, not the mirror: M4's gate capacitance coupled 13% of a rail step
+       onto the 1.5 pF hold. The hold is now 3 pF, with the pre-charge scaled to it.
+     - od_block at every corner (8.54 mA at ss_hot, schematic); stab bench prints the shunt current
+       with the bias held (10.3 mA).
+
+Review of the plan after the first circuit
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P3
+     - Planted faults aimed where nothing sees them: the servo swap in a bench that starts enabled,
+       and a finger moved out of the centroid, which no check models.
+     - serious
+     - The servo fault sits on a two-sided idle row in ud_block, where EN rises; the layout fault
+       is a missing contact, which LVS sees.
+     - signoff's faults check on dipless_rail.toml and dr_od.toml.
+   * - P4
+     - A 2 uA row on either rail with EN high and the other rail absent cannot be met by a sound
+       design, because the core blocks run from VDD.
+     - serious
+     - EN low: 2 uA from either rail. EN high: 2 uA through the absent rail's pin, the powered rail
+       within the enabled budget, and the normal current back once the rail returns.
+     - sequencing bench rows.
+   * - P5
+     - A fast UD servo senses the damping current itself, and one that runs while the mirror gate is
+       held off winds up.
+     - serious
+     - Two speeds: fast only in the enable pulse with the source device live, then well under 1 MHz.
+     - ud_block; wake sweep prints the UD's idle 200 ns after each step; iq_mc.
+   * - P6
+     - M2 near 0.7 uA against 150 to 200 fF on node A puts the idle pole near 20 MHz.
+     - moderate
+     - Measured before any resize. The OD loop crosses at the tank's resonance, where the rail is
+       resistive, and keeps 72 to 87 degrees at idle and 60 to 63 degrees at the peak point.
+     - stab bench at every corner (od_loop_pm, ud_loop_pm, bias_loop_pm).
