@@ -224,7 +224,12 @@ Stability and start-up
   - A 5 pF hold with a stronger pre-charge: VBP lands within 15 mV of its replica, but the VBN copy,
     whose gate is the 40x replica, lands 90 mV low while that replica carries the hold's charge, and
     node A stays above 0.9 V.
-  - A balanced transmission gate (both halves 16 um by 0.35 um) with the 3 pF hold: see below.
+  - A balanced transmission gate (both halves 16 um by 0.35 um), the 3 pF hold with its scaled
+    pre-charge, and the 40x replica as forty unit copies: VBN lands within 3 mV and node A is at
+    its settled value 20 ns after EN, but VBP lands 8.6 mV above its replica and drifts back, so
+    node A leaves again, falls onto the floor and is still 30 mV off 300 ns after EN. These changes
+    were kept, because they bring the wake cut at ss_cold to 43.8% and the enable's disturbance to
+    2.2 to 2.5 mV (wake bench, schematic).
 
   The way out is a lower K = gm4/gm2, nearer the 25 to 60 of the plan, with M2 at several uA. That
   also raises node A's idle pole, but the shunt's large-signal current then has to come from M4,
