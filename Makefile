@@ -2,7 +2,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all cosim lint unit step signoff test clean
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all cosim layout lint unit step signoff test clean
 
 all: cosim
 
@@ -12,6 +14,14 @@ cosim: build/cosim/dr_seq_cosim.vvp
 build/cosim/dr_seq_cosim.vvp: benches/cosim/dr_seq_cosim.sv rtl/dr_seq.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# DRAWN BLOCKS
+layout: build/gds/dr_od.gds
+
+build/gds/%.gds: layout/%.tcl layout/common.tcl
+	mkdir -p $(@D)
+	$(MAGIC) $< < /dev/null > build/gds/$*.log 2>&1
+	test -s $@
 
 lint:
 	verilator --lint-only -Wall rtl/dr_seq.sv
@@ -24,7 +34,7 @@ step: cosim
 	signoff sim signoff/dipless_rail.toml step --corner $(CORNER) --samples 0
 
 # SIGN-OFF: every configuration, whole; the pending list is printed whatever the verdict
-signoff: cosim
+signoff: cosim layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
 

@@ -27,8 +27,4 @@ XMFS ASENSE FG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=8 ad=5.8 as=7.25 p
 * DISABLE CLAMP
 * minimum size; it only holds node A at VSS against leakage while ENB is high
 XM6 ASENSE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* WIRE LOAD
-* node A runs to all hundred gates of the M1 array
-Cwire_a ASENSE VSS 10f
 .ends
