@@ -24,13 +24,20 @@ Xudp vbpu vbpu rail rail sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 Xstep ibstep ibstep 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xready ready 0 0 rail rail readyout sky130_fd_sc_hd__buf_2
 
+* SHUNT COPY
+* A bench copy of M1 with its drain on the rail and its gate buffered from node A gives the idle
+* shunt current from the port alone, because the drawn block's devices cannot be probed.
+Eacopy acopy 0 asense 0 1
+Vm1copy rail m1copy 0
+Xm1copy m1copy acopy 0 0 sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=100 ad=10.875 as=11.0925 pd=104 ps=105.5
+
 .control
 set num_threads=1
-save i(Vodsense) asense @m.xod.xm1.msky130_fd_pr__nfet_01v8[id]
+save i(Vodsense) i(Vm1copy) asense
 tran 0.05n 520n 0 0.05n
 meas tran iod_idle avg i(Vodsense) from=280n to=300n
 meas tran iod_40 find i(Vodsense) at=303n
-meas tran i1_idle avg @m.xod.xm1.msky130_fd_pr__nfet_01v8[id] from=280n to=300n
+meas tran i1_idle avg i(Vm1copy) from=280n to=300n
 meas tran a_idle avg v(asense) from=480n to=500n
 meas tran a_min min v(asense) from=500n to=515n
 let ishunt_40mv_ma = 1000*(iod_40-iod_idle)
