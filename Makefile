@@ -16,7 +16,7 @@ build/cosim/dr_seq_cosim.vvp: benches/cosim/dr_seq_cosim.sv rtl/dr_seq.sv
 	iverilog -g2012 -o $@ $^
 
 # DRAWN BLOCKS
-layout: build/gds/dr_od.gds
+layout: build/gds/dr_od.gds build/gds/dr_bias.gds
 
 build/gds/%.gds: layout/%.tcl layout/common.tcl
 	mkdir -p $(@D)

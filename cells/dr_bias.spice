@@ -168,9 +168,4 @@ XN1B NB1 O1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58
 XSN1B NB1 P2 VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN2B NB2 O2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSN2B NB2 P2 O3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* WIRE LOADS
-* VBP and VBN run the length of the shunt array
-Cwire_vbp VBP VSS 20f
-Cwire_vbn VBN VSS 20f
 .ends
