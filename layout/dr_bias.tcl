@@ -119,7 +119,7 @@ set ports {VDD VDDIO VSS IBIAS EN TEST VBP VBN ENB ASENSE VBPU VBNU IBSTEP READY
 set rows {
     p  {XMP4R XMP4B XMP3C XSWP3 XPUB XTP1 XTP2 XSWN3P XPUVBP XMPD XPUPD XMVBNU XMPT XPUPT XMIBS
         XMPR XMPRB XSWPRB XSWFL XMT XMTB XSWTB XP1 XP2 XP3 XP4}
-    n1 {XSW1 XSW2 XSW3 XSW4 XSW5 XTN1 XTN2 XMN3C XSWN3 XPDN XMFR XMREF XPDFL XSWAR XSWAS
+    n1 {XSW1 XSW2 XSW3 XSW4 XSW5 XTN1 XTN2 XMN3C XSWN3 XPDN XMFR XMREF XPDFL XSWAR
         XN1 XN2 XN1O XN2O XN1B XSN1B XN2B XSN2B}
     n2 {XMS5A XMS1 XMS5B XMNB XMS2 XMS3 XMS4}
 }
@@ -314,13 +314,14 @@ lappend terms [list [expr {$x + 0.23}] $yb VSS m2]
 set right [expr {max($right, $x + 1.0)}]
 set ytop [expr {[channel [expr {$yb - 1.0}]] - 1.2}]
 
-# resistors in a substrate ring
+# resistors in a substrate ring, with the node A switch beside the filter resistor, so node A
+# has one short bar in this block and no column
 set lmax 0
 foreach {name type l nseg a b} $resistors {
     set lmax [expr {max($lmax, $l / double($nseg))}]
 }
 set yb [expr {$ytop - $lmax - 6.0}]
-set x 1.5
+set x [expr {[place_mos XSWAS 1.5 $yb] + $gap}]
 foreach {name type l nseg a b} $resistors {
     set x [expr {[place_res $name $type $l $nseg $a $b $x $yb] + $gap}]
 }

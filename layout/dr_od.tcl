@@ -16,16 +16,18 @@ array set size {
 }
 
 # FLOORPLAN
-# The shunt row sits on y = 0 between the VDD rail above and the VSS rail below; the pfets sit in
-# one n-well above the VDD rail, the nfets in a substrate ring below the VSS rail.
-set yp 12.5               ;# pfet row
+# The shunt row sits on y = 0 between the VDD rail above and the VSS rail below. The pfets sit in
+# one n-well above the VDD rail and the nfets in a substrate ring below the VSS rail, each row with
+# its drains facing the shunt row, so node A runs on short bars beside the rails.
+set yp 14.5               ;# pfet row
 set yn -12.5              ;# nfet row
 set vdd_rail {2.0 6.0}
 set vss_rail {-5.9 -1.9}
-set abar {19.5 20.3}      ;# m2 bars above and below the device rows
-set xa -30.0              ;# node A trunk on m3
-set xgnd 29.0             ;# MFL gate to VSS on m3
-set xfg 31.0              ;# floor gate FG on m3
+set abar {6.6 7.4}        ;# node A bars on m2, mirrored below
+set supply_bar {21.4 22.2} ;# pfet sources above, nfet sources below
+set xsupply -18.0         ;# supply bars to the rails on m3
+set xfg 29.0              ;# floor gate FG on m3
+set xgnd 31.0             ;# MFL gate to VSS on m3
 
 foreach name [array names size] {
     lassign $size($name) w($name) l($name) nf($name)
@@ -91,13 +93,11 @@ rect m1 [expr {$xd - 0.115}] 0 [expr {$xd + 0.115}] [expr {$yg + 0.115}]
 rect m2 [expr {$xs - 0.13}] $ybot [expr {$xs + 0.13}] [expr {-$half_w + 0.13}]
 via1 $xs [expr {-$half_w + 0.13}]
 
-# Node A straps on both rows of gate contacts, joined beyond the left dummy and taken to the trunk
+# Node A straps on both rows of gate contacts, joined beyond the left dummy
 set xend [expr {$xhalf + $half_nf * $p / 2.0 + 0.5}]
 rect m1 [expr {-$xend - 0.3}] [expr {$yg - 0.115}] $xend [expr {$yg + 0.115}]
 rect m1 [expr {-$xend - 0.3}] [expr {-$yg - 0.115}] $xend [expr {-$yg + 0.115}]
 rect m1 [expr {-$xend - 0.3}] [expr {-$yg - 0.115}] -$xend [expr {$yg + 0.115}]
-rect m1 $xa -0.15 -$xend 0.15
-via12 $xa 0
 
 set xring [expr {$xend + 0.8}]
 tap_ring p -$xring -2.2 $xring 1.3 bottom
@@ -105,8 +105,9 @@ via1_bar [expr {-$xring + 0.5}] -2.33 [expr {$xring - 0.5}] -2.07
 
 # RAILS
 # 4 um of m2 each, for the 20 mA peak of the shunt
-rect m2 [expr {$xa - 0.5}] [lindex $vdd_rail 0] [expr {$xfg + 0.5}] [lindex $vdd_rail 1]
-rect m2 [expr {$xa - 0.5}] [lindex $vss_rail 0] [expr {$xfg + 0.5}] [lindex $vss_rail 1]
+set xleft [expr {-$xring - 0.5}]
+rect m2 $xleft [lindex $vdd_rail 0] [expr {$xgnd + 0.5}] [lindex $vdd_rail 1]
+rect m2 $xleft [lindex $vss_rail 0] [expr {$xgnd + 0.5}] [lindex $vss_rail 1]
 
 # PFET ROW
 set pos(m4) -12.0
@@ -115,16 +116,16 @@ set pos(mfl) 20.0
 foreach name {m4 mfs mfl} {
     place dr_od_$name $pos($name) $yp
 }
-stubs $pos(m4) $yp $w(m4) $l(m4) $nf(m4) [lindex $abar 0] [lindex $vdd_rail 1]
-stubs $pos(mfs) $yp $w(mfs) $l(mfs) $nf(mfs) [lindex $abar 0] [lindex $vdd_rail 1]
-stubs $pos(mfl) $yp $w(mfl) $l(mfl) $nf(mfl) [lindex $abar 0] [lindex $vdd_rail 1]
+set ybar [lindex $abar 1]
+set ysup [lindex $supply_bar 0]
+stubs $pos(m4) $yp $w(m4) $l(m4) $nf(m4) $ybar $ysup
+stubs $pos(mfs) $yp $w(mfs) $l(mfs) $nf(mfs) $ybar $ysup
+stubs $pos(mfl) $yp $w(mfl) $l(mfl) $nf(mfl) 9.0 $ysup
 
-# node A bar over M4 and MFS, FG bar over MFL
-rect m2 [expr {$xa - 0.19}] [lindex $abar 0] [expr {[contact_x $pos(mfs) $l(mfs) $nf(mfs) $nf(mfs)] + 0.13}] [lindex $abar 1]
-via2 $xa [expr {[lindex $abar 1] - 0.19}]
-set xfl0 [expr {[contact_x $pos(mfl) $l(mfl) 1 0] - 0.13}]
-rect m2 $xfl0 [lindex $abar 0] [expr {$xfl0 + 0.26}] 21.3
-via2 [expr {$xfl0 + 0.13}] 21.0
+set xa0 [expr {[contact_x $pos(m4) $l(m4) $nf(m4) 0] - 0.13}]
+set xa1 [expr {[contact_x $pos(mfs) $l(mfs) $nf(mfs) $nf(mfs)] + 0.13}]
+rect m2 $xa0 [lindex $abar 0] $xa1 [lindex $abar 1]
+rect m2 [expr {$xsupply - 0.5}] [lindex $supply_bar 0] [expr {$pos(mfl) + 4.5}] [lindex $supply_bar 1]
 
 # M4 gate VBP: both rows of gate contacts, joined at the left end
 set x4l [expr {[contact_x $pos(m4) $l(m4) $nf(m4) 0] - 0.6}]
@@ -135,13 +136,14 @@ set yoff [pad_offset pfet $w(m4)]
 rect m1 [expr {$x4l - 0.3}] [expr {$yp - $yoff}] $x4l [expr {$yp + $yoff}]
 pin VBP 3 m1 [expr {$x4l - 0.3}] [expr {$yp - 1}] $x4l [expr {$yp + 1}]
 
-# MFS gate FG, up to the FG line on m3; the bottom strap only gives the lower contacts m1 area
+# MFS gate and MFL drain, on the FG line; the bottom strap only gives the lower contacts m1 area
 set xsr [expr {[contact_x $pos(mfs) $l(mfs) $nf(mfs) $nf(mfs)] + 0.8}]
 set yfs [gate_strap pfet $pos(mfs) $yp $w(mfs) top [expr {$pos(mfs) - 2.5}] [expr {$xsr + 0.2}]]
 gate_strap pfet $pos(mfs) $yp $w(mfs) bottom [expr {$pos(mfs) - 2.5}] [expr {$xsr - 0.6}]
 via12 $xsr $yfs
-rect m3 [expr {$xsr - 0.19}] $yfs [expr {$xsr + 0.19}] 21.19
-rect m3 [expr {$xsr - 0.19}] 20.81 [expr {$xfg + 0.19}] 21.19
+rect m3 [expr {$xsr - 0.19}] 8.81 [expr {$xsr + 0.19}] $yfs
+via2 [contact_x $pos(mfl) $l(mfl) 1 0] 9.0
+rect m3 [expr {$xsr - 0.19}] 8.83 [expr {$xfg + 0.19}] 9.17
 
 # MFL gate to VSS
 set yfl [gate_strap pfet $pos(mfl) $yp $w(mfl) top [expr {$pos(mfl) - 2}] [expr {$xgnd + 0.2}]]
@@ -149,8 +151,8 @@ via12 $xgnd $yfl
 rect m3 [expr {$xgnd - 0.19}] [expr {[lindex $vss_rail 0] + 1}] [expr {$xgnd + 0.19}] $yfl
 via2 $xgnd [expr {[lindex $vss_rail 0] + 1}]
 
-tap_ring n [expr {$x4l - 1.2}] 5.7 [expr {$pos(mfl) + 4.0}] 18.8 bottom
-via1_bar [expr {$x4l - 0.7}] 5.57 [expr {$pos(mfl) + 3.5}] 5.83
+tap_ring n [expr {$x4l - 1.2}] 8.2 [expr {$pos(mfl) + 4.0}] 21.8 top
+via1_bar [expr {$x4l - 0.7}] 21.67 [expr {$pos(mfl) + 3.5}] 21.93
 
 # NFET ROW
 set pos(m3) -12.0
@@ -159,19 +161,22 @@ set pos(mfc) 4.0
 foreach name {m3 m6 mfc} {
     place dr_od_$name $pos($name) $yn
 }
-set ya [expr {-[lindex $abar 0]}]
-stubs $pos(m3) $yn $w(m3) $l(m3) $nf(m3) $ya [lindex $vss_rail 0]
-stubs $pos(m6) $yn $w(m6) $l(m6) $nf(m6) $ya [lindex $vss_rail 0]
-stubs $pos(mfc) $yn $w(mfc) $l(mfc) $nf(mfc) $ya -17.0
-rect m2 [expr {$xa - 0.19}] -[lindex $abar 1] [expr {[contact_x $pos(m6) $l(m6) 1 0] + 0.13}] $ya
-via2 $xa [expr {-[lindex $abar 1] + 0.19}]
-rect m2 [expr {[contact_x $pos(mfc) $l(mfc) 1 0] - 0.13}] -[lindex $abar 1] [expr {$xfg + 0.19}] $ya
-via2 $xfg [expr {-[lindex $abar 1] + 0.19}]
-
-# MFC source to node A
+stubs $pos(m3) $yn $w(m3) $l(m3) $nf(m3) -$ybar -$ysup
+stubs $pos(m6) $yn $w(m6) $l(m6) $nf(m6) -$ybar -$ysup
+# MFC drain is FG and its source node A
+set xcd [contact_x $pos(mfc) $l(mfc) 1 0]
 set xcs [contact_x $pos(mfc) $l(mfc) 1 1]
-via2 $xcs -17.0
-rect m3 [expr {$xa - 0.19}] -17.19 [expr {$xcs + 0.19}] -16.81
+set yv [expr {$yn - $w(mfc) / 2.0 + 0.13}]
+via1 $xcd $yv
+via1 $xcs $yv
+rect m2 [expr {$xcd - 0.13}] -17.5 [expr {$xcd + 0.13}] $yv
+rect m2 [expr {$xcs - 0.13}] $yv [expr {$xcs + 0.13}] -$ybar
+via2 $xcd -17.5
+rect m3 [expr {$xcd - 0.19}] -17.67 [expr {$xfg + 0.19}] -17.33
+
+set xn0 [expr {[contact_x $pos(m3) $l(m3) $nf(m3) 0] - 0.13}]
+rect m2 $xn0 -[lindex $abar 1] [expr {$xcs + 0.13}] -[lindex $abar 0]
+rect m2 [expr {$xsupply - 0.5}] -[lindex $supply_bar 1] [expr {$pos(mfc) + 2.5}] -[lindex $supply_bar 0]
 
 # gates: VBN on M3, ENB on M6, VFL on MFC
 set y3 [gate_strap nfet $pos(m3) $yn $w(m3) top [expr {$pos(m3) - 2.8}] [expr {$pos(m3) + 2.8}]]
@@ -182,17 +187,34 @@ pin ENB 5 m1 [expr {$pos(m6) - 0.8}] [expr {$y6 - 0.115}] [expr {$pos(m6) + 0.8}
 set yc [gate_strap nfet $pos(mfc) $yn $w(mfc) top [expr {$pos(mfc) - 0.8}] [expr {$pos(mfc) + 0.8}]]
 pin VFL 7 m1 [expr {$pos(mfc) - 0.8}] [expr {$yc - 0.115}] [expr {$pos(mfc) + 0.8}] [expr {$yc + 0.115}]
 
-tap_ring p [expr {$pos(m3) - 4.0}] -18.8 [expr {$pos(mfc) + 2.5}] -5.6 top
-via1_bar [expr {$pos(m3) - 3.5}] -5.73 [expr {$pos(mfc) + 2.0}] -5.47
+tap_ring p [expr {$pos(m3) - 4.0}] -21.8 [expr {$pos(mfc) + 2.5}] -8.2 bottom
+via1_bar [expr {$pos(m3) - 3.5}] -21.93 [expr {$pos(mfc) + 2.0}] -21.67
 
-# TRUNKS
-rect m3 [expr {$xa - 0.19}] [expr {-[lindex $abar 1]}] [expr {$xa + 0.19}] [lindex $abar 1]
-rect m3 [expr {$xfg - 0.19}] [expr {-[lindex $abar 1]}] [expr {$xfg + 0.19}] 21.19
+# NODE A DROPS
+# From each bar to the array's strap on m3, landing between the stubs that cross the strap
+set xdrop [contact_x -$xhalf $l(m1) $half_nf 37]
+via2 $xdrop [expr {[lindex $abar 0] + 0.4}]
+via12 $xdrop $yg
+rect m3 [expr {$xdrop - 0.19}] $yg [expr {$xdrop + 0.19}] [expr {[lindex $abar 0] + 0.4}]
+set xdrop [contact_x -$xhalf $l(m1) $half_nf 38]
+via2 $xdrop -[expr {[lindex $abar 0] + 0.4}]
+via12 $xdrop -$yg
+rect m3 [expr {$xdrop - 0.19}] -[expr {[lindex $abar 0] + 0.4}] [expr {$xdrop + 0.19}] -$yg
+
+# SUPPLY BARS TO RAILS AND FG LINE
+foreach {ybar_end yrail} [list [expr {[lindex $supply_bar 0] + 0.4}] 4.0 [expr {-[lindex $supply_bar 0] - 0.4}] -3.9] {
+    foreach dx {-0.25 0.25} {
+        via2 [expr {$xsupply + $dx}] $ybar_end
+        via2 [expr {$xsupply + $dx}] $yrail
+    }
+    rect m3 [expr {$xsupply - 0.5}] [expr {min($ybar_end, $yrail) - 0.2}] [expr {$xsupply + 0.5}] [expr {max($ybar_end, $yrail) + 0.2}]
+}
+rect m3 [expr {$xfg - 0.19}] -17.67 [expr {$xfg + 0.19}] 9.17
 
 # PORTS
 pin VDD 1 m2 -20 [lindex $vdd_rail 0] -10 [lindex $vdd_rail 1]
 pin VSS 2 m2 -20 [lindex $vss_rail 0] -10 [lindex $vss_rail 1]
-pin ASENSE 6 m3 [expr {$xa - 0.19}] -5 [expr {$xa + 0.19}] 5
+pin ASENSE 6 m3 [expr {$xdrop - 0.19}] -5 [expr {$xdrop + 0.19}] -2
 
 # OUTPUT
 select top cell
