@@ -155,6 +155,51 @@ Comparator
   benches start from does not. TEST now gates the clock, so the StrongARM rests in reset, and clears
   the latch; the macro then leaked 1.35 uA at ff_hot (leakage bench).
 
+Layout
+------
+
+dr_od and dr_bias are drawn by layout/dr_od.tcl and layout/dr_bias.tcl from the kit's device
+generators; `make layout` writes build/gds. Every device's finger width, length and count sits in
+the table at the top of its script. In dr_od the shunt row is two halves of fifty M1 fingers, each
+with a dummy at either end, and M2's finger between them. In dr_bias the forty XMS5 copies are two
+arrays of twenty fingers around the replica's own sink XMS1, XMP4R sits beside XMP4B, and every
+net has its own m3 bar in the channel under each row. Figures below name the bench and corner, with
+both blocks extracted (capacitance only) unless an entry says schematic.
+
+* **Minimum m1 area on lower gate contacts.** The generator puts a gate contact at both ends of
+  every finger with L from 0.26 to 0.4 um, and of single fingers, whose m1 (0.29 by 0.23 um) is
+  under 0.083 um² when nothing joins it (MFS and M6 in dr_od). Both contact rows now get a strap.
+* **Gate straps on the substrate ring (dr_bias LVS).** The straps were placed at the contact offset
+  measured from the diffusion edge instead of the device centre, so the lower straps lay on the
+  ring's m1 and IBIAS, TEST, ENB, VDD and VSS became one net. The offset is now taken from the
+  centre.
+* **m1 spacing at single-finger contacts.** With L = 0.15 a single finger's contacts are 0.44 um
+  apart, and via pads 0.32 um wide across left 0.12 um. The vias in dr_bias carry their wider
+  enclosure along the wire on both metals.
+* **m3 area and MIM spacing.** A bar with one terminal was under 0.24 um², and the MIM layer sat
+  within 1.34 um of the next capacitor's plate and of the VSS bar. Bars are at least 1 um long,
+  capacitors are 1.6 um apart and the first bar is 1.6 um below them.
+* **Device probe in od_block.** M1's idle current was read as @m.xod.xm1...[id], which an extracted
+  netlist does not have. A bench copy of M1 (kit device, drain on the rail, gate buffered from node
+  A) now gives i1q_ua from a series source; the figure agrees with the probe to 0.1 uA at tt.
+* **Node A in dr_bias.** The node A switch XSWAS sat in the transistor row and the filter resistor
+  in the resistor row, so node A ran on two bars and an m4 column, 61 fF. XSWAS now sits beside
+  the resistor's end (2.6 fF).
+* **Node A in dr_od.** The first floorplan took node A round the block on a 40 um m3 trunk (85 fF
+  of wiring in all). With the pfet and nfet rows turned so their drains face the shunt row, it is
+  80 fF, because most of it is in the array and in M4 itself (finger-to-finger coupling of the
+  strips), not in the trunk.
+* **od_shunt_40mv falls with extraction.** od_block gives 8.94 mA at tt, 6.61 at ss_hot and 8.11
+  at ff_hot, against 9.80, 7.76 and 8.47 on the schematic. The wiring capacitance at node A slows
+  the stage in the 2 ns after the rail step. Open.
+* **peak_cut at ss_cold is under 30% extracted.** The step bench gives 27.5% at ss_cold (54.6 mV
+  against 75.2 mV). The schematic margin at that corner was 4.2 points, and the drawn node A costs
+  more than that. Open; the margin has to come from the circuit (first ring-back at ss_cold).
+* **Servo after an enable.** In bias_block with EN rising at 20 ns (schematic, tt), node A was at
+  0.52 V and I1q at 9.4 uA 450 ns after the edge, and it came within 10 mV of its final value only
+  about 2 us after the edge. The bench row therefore takes I1q with EN high from the operating
+  point. The slow return is the servo's, and is open.
+
 Benches
 -------
 
