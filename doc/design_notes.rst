@@ -192,9 +192,15 @@ both blocks extracted (capacitance only) unless an entry says schematic.
 * **od_shunt_40mv falls with extraction.** od_block gives 8.94 mA at tt, 6.61 at ss_hot and 8.11
   at ff_hot, against 9.80, 7.76 and 8.47 on the schematic. The wiring capacitance at node A slows
   the stage in the 2 ns after the rail step. Open.
-* **peak_cut at ss_cold is under 30% extracted.** The step bench gives 27.5% at ss_cold (54.6 mV
-  against 75.2 mV). The schematic margin at that corner was 4.2 points, and the drawn node A costs
-  more than that. Open; the margin has to come from the circuit (first ring-back at ss_cold).
+* **Peak cut falls with extraction.** The step bench with both blocks extracted gives 27.5% at
+  ss_cold, 42.4% at ss_hot and 30.5% at ff_hot, against 34.9% at ss_cold and 53.0% at ff_hot on the
+  schematic. A diagnostic run of the schematic with every multi-finger transistor of dr_od and
+  dr_bias split into single fingers gave 49.3% at ff_hot and the same idle node A (0.569 V) as the
+  extracted run, so the kit's binning of the nf instances accounts for about 4 points and the drawn
+  capacitance for about 19. Node A carries 80 fF in dr_od: M4's drain and source strips couple
+  28 fF, MFS 9 fF, and the two M1 halves (gate poly over field and its strips) about 36 fF. This
+  is the finger geometry of the kit's generator, not routing. Open; the node A pole has to be
+  budgeted with this capacitance, and the multi-finger devices written as repeated fingers.
 * **Servo after an enable.** In bias_block with EN rising at 20 ns (schematic, tt), node A was at
   0.52 V and I1q at 9.4 uA 450 ns after the edge, and it came within 10 mV of its final value only
   about 2 us after the edge. The bench row therefore takes I1q with EN high from the operating
