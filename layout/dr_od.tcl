@@ -58,9 +58,12 @@ foreach {finger outer side} [list 0 0 -1  [expr {$half_nf - 1}] $half_nf 1] {
 foreach name {m2 m3 m6 mfc} {
     device dr_od_$name sky130_fd_pr__nfet_01v8 [list w $w($name) l $l($name) nf $nf($name)]
 }
-foreach name {m4 mfs mfl} {
-    device dr_od_$name sky130_fd_pr__pfet_01v8 [list w $w($name) l $l($name) nf $nf($name)]
+# M4 and MFS carry m1 over the lower half of each drain and the upper half of each source only, so
+# the drain strips (node A) do not face the source strips (VDD) on m1.
+foreach name {m4 mfs} {
+    device dr_od_$name sky130_fd_pr__pfet_01v8 [list w $w($name) l $l($name) nf $nf($name) viadrn +50 viasrc -50]
 }
+device dr_od_mfl sky130_fd_pr__pfet_01v8 [list w $w(mfl) l $l(mfl) nf $nf(mfl)]
 
 load dr_od -silent
 
