@@ -186,21 +186,21 @@ both blocks extracted (capacitance only) unless an entry says schematic.
   in the resistor row, so node A ran on two bars and an m4 column, 61 fF. XSWAS now sits beside
   the resistor's end (2.6 fF).
 * **Node A in dr_od.** The first floorplan took node A round the block on a 40 um m3 trunk (85 fF
-  of wiring in all). With the pfet and nfet rows turned so their drains face the shunt row, it is
-  80 fF, because most of it is in the array and in M4 itself (finger-to-finger coupling of the
-  strips), not in the trunk.
-* **od_shunt_40mv falls with extraction.** od_block gives 8.94 mA at tt, 6.61 at ss_hot and 8.11
-  at ff_hot, against 9.80, 7.76 and 8.47 on the schematic. The wiring capacitance at node A slows
-  the stage in the 2 ns after the rail step. Open.
-* **Peak cut falls with extraction.** The step bench with both blocks extracted gives 27.5% at
-  ss_cold, 42.4% at ss_hot and 30.5% at ff_hot, against 34.9% at ss_cold and 53.0% at ff_hot on the
+  of wiring in all). With the pfet and nfet rows turned so their drains face the shunt row it was
+  still 80 fF, because most of it is in the devices themselves: M4's drain and source strips couple
+  28 fF on m1, MFS 9 fF, and the two M1 halves (gate poly over field and its strips) about 36 fF.
+  M4 and MFS now carry m1 over the lower half of each drain and the upper half of each source, so
+  node A no longer faces VDD on m1 (67 fF), at the cost of some li resistance in each finger.
+* **od_shunt_40mv falls with extraction.** od_block gives 9.00 mA at tt, 6.68 at ss_hot and 8.16
+  at ff_hot (extracted), against 9.80, 7.76 and 8.47 on the schematic. The capacitance at node A
+  slows the stage in the 2 ns after the rail step. Open.
+* **Peak cut falls with extraction.** The step bench (extracted) gives 70.7% at tt, 28.2% at
+  ss_cold, 43.7% at ss_hot and 31.7% at ff_hot, against 34.9% at ss_cold and 53.0% at ff_hot on the
   schematic. A diagnostic run of the schematic with every multi-finger transistor of dr_od and
   dr_bias split into single fingers gave 49.3% at ff_hot and the same idle node A (0.569 V) as the
   extracted run, so the kit's binning of the nf instances accounts for about 4 points and the drawn
-  capacitance for about 19. Node A carries 80 fF in dr_od: M4's drain and source strips couple
-  28 fF, MFS 9 fF, and the two M1 halves (gate poly over field and its strips) about 36 fF. This
-  is the finger geometry of the kit's generator, not routing. Open; the node A pole has to be
-  budgeted with this capacitance, and the multi-finger devices written as repeated fingers.
+  capacitance for the rest. Open; the node A pole has to be budgeted with the drawn capacitance,
+  and the multi-finger devices written as repeated fingers.
 * **Servo after an enable.** In bias_block with EN rising at 20 ns (schematic, tt), node A was at
   0.52 V and I1q at 9.4 uA 450 ns after the edge, and it came within 10 mV of its final value only
   about 2 us after the edge. The bench row therefore takes I1q with EN high from the operating
