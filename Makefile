@@ -5,6 +5,7 @@ CORNER ?= tt
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all cosim layout lint unit step signoff test clean
+.DELETE_ON_ERROR:
 
 all: cosim
 
@@ -18,8 +19,10 @@ build/cosim/dr_seq_cosim.vvp: benches/cosim/dr_seq_cosim.sv rtl/dr_seq.sv
 # DRAWN BLOCKS
 layout: build/gds/dr_od.gds build/gds/dr_bias.gds
 
+# Magic exits 0 after a script error, so the rule checks for the GDS itself
 build/gds/%.gds: layout/%.tcl layout/common.tcl
 	mkdir -p $(@D)
+	rm -f $@
 	$(MAGIC) $< < /dev/null > build/gds/$*.log 2>&1
 	test -s $@
 

@@ -203,7 +203,7 @@ both blocks extracted (capacitance only) unless an entry says schematic.
   and the multi-finger devices written as repeated fingers.
 * **Wake cut falls with extraction.** The wake bench (extracted, ss_cold) gives 13.4% with READY
   at 70 ns, against 30.1% and 59 ns for the schematic split into single fingers (34.1% with its
-  multi-finger instances). The enable disturbance rises from 2.0 to 4.5 mV, still under 5 mV.
+  multi-finger instances in the README's schematic sign-off run). The enable disturbance rises from 2.0 to 4.5 mV, still under 5 mV.
   Open.
 * **Servo after an enable.** In bias_block with EN rising at 20 ns (schematic, tt), node A was at
   0.52 V and I1q at 9.4 uA 450 ns after the edge, and it came within 10 mV of its final value only
