@@ -2,7 +2,10 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all cosim lint unit step signoff test crossings clean
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all cosim layout lint unit step signoff test crossings clean
+.DELETE_ON_ERROR:
 
 all: cosim
 
@@ -12,6 +15,16 @@ cosim: build/cosim/dr_seq_cosim.vvp
 build/cosim/dr_seq_cosim.vvp: benches/cosim/dr_seq_cosim.sv rtl/dr_seq.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# DRAWN BLOCKS
+layout: build/gds/dr_od.gds build/gds/dr_bias.gds
+
+# Magic exits 0 after a script error, so the rule checks for the GDS itself
+build/gds/%.gds: layout/%.tcl layout/common.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	$(MAGIC) $< < /dev/null > build/gds/$*.log 2>&1
+	test -s $@
 
 lint:
 	verilator --lint-only -Wall rtl/dr_seq.sv
@@ -24,7 +37,7 @@ step: cosim
 	signoff sim signoff/dipless_rail.toml step --corner $(CORNER) --samples 0
 
 # SIGN-OFF: every configuration, whole; the pending list is printed whatever the verdict
-signoff: cosim
+signoff: cosim layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
 

@@ -29,8 +29,4 @@ XMFS ASENSE FG VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=16 ad=11.6 as=13.0
 * DISABLE CLAMP
 * minimum size; it only holds node A at VSS against leakage while ENB is high
 XM6 ASENSE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* WIRE LOAD
-* node A runs to all hundred gates of the M1 array
-Cwire_a ASENSE VSS 10f
 .ends
