@@ -22,9 +22,10 @@ XMFC FG VFL ASENSE VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.5 nf=1 ad=0.29 as=0.29 
 * a few uA at every corner, and FG sits at VDD while VFL is low
 XMFL FG VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * It must source M3's excess, about 250 uA at ss_cold when the dip starves M4, with its gate no lower
-* than node A; at half the width it ran out of current there and node A fell to 0.11 V. L 0.25 gives
-* that current for less gate load on FG than L 0.35, and still leaks only nA at ff_hot.
-XMFS ASENSE FG VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=16 ad=11.6 as=13.05 pd=85.8 ps=96.53
+* than node A; at half the width it ran out of current there and node A fell to 0.11 V. L 0.26 gives
+* that current for less gate load on FG than L 0.35 and still leaks only nA at ff_hot. Below 0.26
+* the generator gives each finger one gate contact, which the drawn straps do not reach.
+XMFS ASENSE FG VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.26 nf=16 ad=11.6 as=13.05 pd=85.8 ps=96.53
 
 * DISABLE CLAMP
 * minimum size; it only holds node A at VSS against leakage while ENB is high

@@ -13,7 +13,7 @@ set mos {
     XSWP3  pfet_01v8     10   0.15 4  VS3    P1B    VDD
     XPUB   pfet_01v8     1    0.15 1  VBPB   P2     VDD
     XTP1   pfet_01v8     4    0.15 4  PC1    P1B    VBP
-    XTP2   pfet_01v8     2    0.15 1  PC2    P2B    VBP
+    XTP2   pfet_01v8     4    0.15 1  PC2    P2B    VBP
     XSWN3P pfet_01v8_lvt 4    0.35 4  VBNC   P1B    VBN
     XPUVBP pfet_01v8     1    0.15 1  VBP    ENI    VDD
     XMPD   pfet_01v8     4    1    1  PD     PD     VDD
@@ -40,9 +40,9 @@ set mos {
     XSW4   nfet_01v8     1    0.15 1  PT     TEST   NS4
     XSW5   nfet_01v8     5    0.15 4  VBPB   P2     NS5
     XTN1   nfet_01v8     4    0.15 2  PC1    P1     VBP
-    XTN2   nfet_01v8     1    0.15 1  PC2    P2     VBP
+    XTN2   nfet_01v8     2    0.15 1  PC2    P2     VBP
     XMN3C  nfet_01v8     5    1    2  VBNC   VBNC   VSS
-    XSWN3  nfet_01v8_lvt 4    0.15 1  VBNC   P1     VBN
+    XSWN3  nfet_01v8_lvt 4    0.35 4  VBNC   P1     VBN
     XPDN   nfet_01v8     1    0.15 1  VBN    ENN    VSS
     XMFR   nfet_01v8     4    0.15 2  VFLR   VFLR   VREF
     XMREF  nfet_01v8     0.75 0.15 10 VREF   VREF   VSS
@@ -71,11 +71,11 @@ set mos {
 set resistors {
     XRAS res_high_po_0p35 215 6 ASENSE AF
     XRD3 res_high_po_0p35 75  3 ENN    D3
-    XRF  res_high_po_0p35 64  2 VBPR   VBP
+    XRF  res_high_po_0p35 32  1 VBPR   VBP
     XRD2 res_high_po_0p35 40  2 ENN    D2
     XRD1 res_high_po_0p35 22  1 ENN    D1
-    XR2  res_high_po_0p35 5   1 VBPB   PC2
-    XR1  res_high_po_1p41 2   1 VBPB   PC1
+    XR2  res_high_po_0p69 5   1 VBPB   PC2
+    XR1  res_high_po_2p85 2   1 VBPB   PC1
 }
 
 # MIM capacitors: name, w, l, top plate; every bottom plate is VSS
@@ -86,7 +86,7 @@ set capacitors_1 {
     XCVBN 15.5 15.5 VBN
 }
 set capacitors_2 {
-    XCF   27   27   VBP
+    XCF   38   38   VBP
     XCIB  22   22   IBIAS
     XCAS  7    7    AF
 }

@@ -9,9 +9,9 @@ array set size {
     m2  {0.75 0.15 1}
     m4  {10   0.25 14}
     m3  {5    1    4}
-    mfc {0.84 0.5  1}
+    mfc {1.0  0.5  1}
     mfl {0.42 4    1}
-    mfs {5    0.35 8}
+    mfs {5    0.26 16}
     m6  {1    0.15 1}
 }
 
@@ -141,8 +141,9 @@ pin VBP 3 m1 [expr {$x4l - 0.3}] [expr {$yp - 1}] $x4l [expr {$yp + 1}]
 
 # MFS gate and MFL drain, on the FG line; the bottom strap only gives the lower contacts m1 area
 set xsr [expr {[contact_x $pos(mfs) $l(mfs) $nf(mfs) $nf(mfs)] + 0.8}]
-set yfs [gate_strap pfet $pos(mfs) $yp $w(mfs) top [expr {$pos(mfs) - 2.5}] [expr {$xsr + 0.2}]]
-gate_strap pfet $pos(mfs) $yp $w(mfs) bottom [expr {$pos(mfs) - 2.5}] [expr {$xsr - 0.6}]
+set xsl [expr {[contact_x $pos(mfs) $l(mfs) $nf(mfs) 0] - 0.5}]
+set yfs [gate_strap pfet $pos(mfs) $yp $w(mfs) top $xsl [expr {$xsr + 0.2}]]
+gate_strap pfet $pos(mfs) $yp $w(mfs) bottom $xsl [expr {$xsr - 0.6}]
 via12 $xsr $yfs
 rect m3 [expr {$xsr - 0.19}] 8.81 [expr {$xsr + 0.19}] $yfs
 via2 [contact_x $pos(mfl) $l(mfl) 1 0] 9.0
