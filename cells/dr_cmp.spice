@@ -18,24 +18,32 @@ XCF INNF VSS sky130_fd_pr__cap_mim_m3_1 w=50.0 l=50.0
 
 * PREAMPLIFIER
 * The static pair isolates the threshold from the StrongARM's channel charge, which on a bare
-* NMOS input at VDD common mode moved VTH by tens of mV. Loads are poly so that their match
-* adds little. TEST gates the tail, so the pair draws nothing outside test mode.
-XPIP PAN INP PS VSS sky130_fd_pr__nfet_01v8 w=40.0 l=1.0 ad=5.8 as=5.8 pd=41.16 ps=41.16 nf=4
-XPIN PAP INNF PS VSS sky130_fd_pr__nfet_01v8 w=40.0 l=1.0 ad=5.8 as=5.8 pd=41.16 ps=41.16 nf=4
-XRLP VDD PAP VSS sky130_fd_pr__res_high_po w=1 l=60.0
-XRLN VDD PAN VSS sky130_fd_pr__res_high_po w=1 l=60.0
-XRT PS PE VSS sky130_fd_pr__res_high_po w=1 l=38.0
+* NMOS input at VDD common mode moved VTH by tens of mV. TEST gates the tail, so the pair draws
+* nothing outside test mode.
+* The drop across each load is the tail current times RL/2, and the tail current is PS/RT, so the
+* drop is PS*RL/(2*RT). With RT near RL it stays under the pair's Vgs less Vdsat at every corner
+* (0.38 V at ss_cold to 0.55 V at ff_hot), and the gain holds 5 to 6.5. With RT at 0.6 RL the pair
+* sat in triode at ff_hot with a gain of 0.4.
+* Wide loads, because the load match sets half of the preamplifier's offset.
+XPIP PAN INP PS VSS sky130_fd_pr__nfet_01v8 w=64.0 l=1.25 ad=9.28 as=9.28 pd=66.32 ps=66.32 nf=8
+XPIN PAP INNF PS VSS sky130_fd_pr__nfet_01v8 w=64.0 l=1.25 ad=9.28 as=9.28 pd=66.32 ps=66.32 nf=8
+XRLP VDD PAP VSS sky130_fd_pr__res_high_po w=4 l=56
+XRLN VDD PAN VSS sky130_fd_pr__res_high_po w=4 l=56
+XRT PS PE VSS sky130_fd_pr__res_high_po w=4 l=54
 XPE PE TEST VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * STRONGARM
 * TAIL has its own reset device so that every evaluation starts from the same charge state.
-XTAIL TAIL CLKI VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=2
-XINP DP PAP TAIL VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=2
-XINN DN PAN TAIL VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=2
-XLNP OUTN OUTP DP VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLNN OUTP OUTN DN VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLPP OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLPN OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The latch pairs, not the input pair, set most of the StrongARM's offset, which the preamplifier
+* divides by its gain. They are as large as the 0.8 ns decision at ss_hot allows, and the double
+* tail buys back the speed that the larger input pair costs.
+XTAIL TAIL CLKI VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16 nf=4
+XINP DP PAP TAIL VSS sky130_fd_pr__nfet_01v8 w=16.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=2
+XINN DN PAN TAIL VSS sky130_fd_pr__nfet_01v8 w=16.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=2
+XLNP OUTN OUTP DP VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XLNN OUTP OUTN DN VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XLPP OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XLPN OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRSP OUTP CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRSN OUTN CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRDP DP CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -134,6 +134,28 @@ Step generator
   gate node several hundred mV up while off, so 12.9 mA flowed with STEP low. The pull-down stays
   strong and its driver is weak and long.
 
+* **Where the conductance at 120 MHz comes from.** We split the block's VDD connection device by
+  device in an AC run at 120 MHz. About 1.0 of the 1.08 mS at tt flows in the sink cascodes'
+  drains, and holding the four gate nodes still removes 0.8 mS of it, so the gate nodes move with
+  the rail. They move because PB and PC follow the rail only to 0.14% and 2.4%, VC moves 4%, and
+  each gate node picks up the rail through its source cascode's drain junction and overlap. Any
+  source error reaches the rail nine times over through the sink mirror. Four times the MOS
+  capacitance on PB and three times on PC and VC brought the conductance to 0.81, 1.17, 1.11 and
+  0.77 mS at tt, ss_cold, ss_hot and ff_hot (from 1.08, 1.69, 1.47 and 1.00, step_block). The
+  direct coupling into the gate nodes remains, which a pfet cascode hanging from the rail cannot
+  avoid.
+* **A stiffer VC made it worse.** Eight times the current in XPV and the VC diodes raised the
+  conductance at ss_cold to 1.85 mS, because XPV has only 0.1 V of Vsd there and then follows the
+  rail. It was not kept.
+* **Full scale sagged after the edge.** Code 15 read 2.4% under its operating-point value 15 to
+  29 ns after the edge, because the sinks' turn-on kicks VC through the cascodes' Cgs and VC
+  recovers through 6 uA of bias. The larger VC capacitor cuts the kick, and code 15 read 19.14 mA
+  at tt and 18.68 mA at ss_cold, 0.2 mA over the band at tt. One diode finger of 8.6 um against
+  sink fingers of 8.57 um lowers every bit by 1.2%.
+* **Rise near 0.5 ns.** The rise was 0.50 to 0.58 ns over the corners, at the edge of the band,
+  because the diode-connected gate node settles in about 80 ps once XPD lets go. The inverter
+  that releases XPD is now L = 1, so the release itself is slower.
+
 Comparator
 ----------
 
@@ -145,10 +167,32 @@ Comparator
 * **Kickback ripple of 12 mV** with 0.2 pF on VTH. The on-die filter is now 5 pF behind about
   0.9 kohm.
 * **Offset.** Doubling the preamplifier pair to W = 80 made the offset worse (sigma 2.6 mV), so
-  the pair stays at W = 40. Sigma is 1.72 mV over 19 seeds at tt, against 1 mV; open.
-* **Systematic offset of -5.1 mV at ff_hot** (cmp_block bench, one sample), against -1.6 mV at tt
-  and -1.0 mV at ss_hot. Kickback through the preamplifier's gate-drain capacitance is suspected;
-  it is not explained yet. Open.
+  the pair stayed at W = 40. Sigma was 1.72 mV over 19 seeds at tt, against 1 mV.
+* **Preamplifier in triode, so -5.1 mV at ff_hot.** The tail resistor sets the tail current to
+  PS/RT, so the drop across each load is PS·RL/(2·RT), and with RL/RT = 1.6 it grew past the
+  pair's Vgs less Vdsat. At ff_hot the loads took 0.84 V and left the pair 49 mV of Vds, with a
+  differential gain of 0.40 (3.7 at tt, 10.5 at ss_cold), so the StrongARM and its kickback set
+  the offset there. RT now equals RL within the heads, the drop is 0.38 to 0.55 V over the
+  corners, and the gain is 5.4 to 6.4 at every corner (operating point and AC of dr_cmp alone).
+* **Preamplifier bandwidth.** With the old loads the preamplifier passed 79 to 89% of a 120 MHz
+  rail signal against its DC gain (ss_hot to tt), so a ring-back 4 mV over VTH read as under it.
+  This was the cause of the disabled count of 2 at ss_cold. Loads of about 5 kohm give 94% at
+  every corner.
+* **Offset bench read the kicked threshold.** cmp_block read the filtered threshold at the output's
+  flip, and that node carries 1.8 to 3.8 mV of kickback ripple, so one sample's offset moved by
+  up to half of it. The threshold now sits still and the rail, which is also the compared input,
+  ramps at 40 uV/ns across it, as a ring-back does against VTH. The offset is the rail's excess at
+  the first rising decision.
+* **Where the offset is.** By the kit's matching the StrongARM's latch pairs (w = 2, l = 0.15)
+  gave about 5.5 mV at the StrongARM input, more than its input pair. A larger preamplifier pair
+  alone (W = 64, L = 1.25) left sigma near 1.2 mV, and narrow loads (w = 1, l = 14) added as
+  much offset as the pair, because a load mismatch enters as dR/R over gm/Id. Loads of w = 4 and
+  latch pairs of w = 3, l = 0.2 are the sizes that still decide within 0.8 ns at ss_hot. Latch
+  pairs of w = 4, l = 0.3 took 0.89 ns there.
+* **Systematic offset of about +1 mV.** The rail must exceed the threshold by 0.7 to 1.2 mV before
+  the first decision of 1 (one sample at tt and ss_hot), because the last decision's kickback is
+  not fully gone from the preamplifier's outputs one clock phase later. It raises the effective
+  VTH for a ring-back by the same amount.
 * **384 uA of leakage at ff_hot.** With the clock stopped low, the comparator on the inverted
   phase sat evaluating with equal inputs, and both SR latches settled balanced in the operating
   point, about 130 to 190 uA each. Physically a latch resolves, but the operating point that the
