@@ -1,7 +1,7 @@
 comparator block bench
 
 * SUPPLIES
-* From 215 ns the rail, which is also the compared input, ramps at 40 uV/ns across the offset
+* From 230 ns the rail, which is also the compared input, ramps at 40 uV/ns across the offset
 * against a settled threshold, as a ring-back does against VTH.
 Vrail rail 0 pwl(0 {vdd} 215n {vdd} 230n {vdd-6m} 530n {vdd+6m})
 Vlogic logic 0 {vdd}

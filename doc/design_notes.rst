@@ -199,6 +199,33 @@ Comparator
   benches start from does not. TEST now gates the clock, so the StrongARM rests in reset, and clears
   the latch; the macro then leaked 1.35 uA at ff_hot (leakage bench).
 
+Test mode
+---------
+
+The tester program in the testmode bench runs three windows at code 15. The first holds START
+from 20 to 101 ns with EN high, and VTH is sampled 25 mV above SENSE at 100 ns, 73 ns after the
+step. The second (EN high) starts at 220 ns and the third (EN low) at 560 ns, and EN falls with the
+second window's START at 440 ns. Every START thus comes at least 110 ns (five decay times of the
+tank) after the last step release or EN change, and one corner runs 782 ns of simulated time, about
+24 minutes with two runs sharing the machine.
+
+* **Windows started on the last event's ring.** The EN-low window used to start 70 ns after the
+  previous step release and EN's fall, while the rail still rang about 4 mV. With 110 ns of quiet
+  the rail moves 0.5 to 0.7 mV peak to peak in the 20 ns before the EN-high START and 2.0 to 2.3 mV
+  before the EN-low START (ss_cold and tt, schematic).
+* **Third disabled ring-back over VTH and still not counted.** With the new program and the old
+  comparator and step generator, the third disabled ring-back peaked 3.7 mV above VTH at ss_cold
+  and count_off stayed 2. The 1 ns sampling loses about 2 mV of a 29 mV ring-back, and the old
+  preamplifier passed only 84% of a 120 MHz ring at ss_cold (see Comparator). With the new
+  comparator the same ring-back, 3.95 mV over VTH, is counted.
+* **Disabled damping other than the step generator.** At ss_cold the third disabled ring-back is
+  about 28 mV, where 18.5 mA into the bare tank gives 32.5 mV. The loss equals about 3 mS across the
+  tank, of which the step generator is 1.2 mS and the two comparators 0.2 mS. The rest is in the
+  disabled dampers and bias and is not traced yet.
+* **Step from the bias block.** The EN-low window measures 18.30 mA at ss_cold and 19.12 mA at tt
+  from the board current, where step_block gives 18.47 and 18.93 mA from an ideal 20 uA. The
+  difference is IBSTEP from dr_bias.
+
 Benches
 -------
 
