@@ -79,9 +79,10 @@ run exists yet.
      - serious
      - Two StrongARM comparators on opposite clock phases sample every 1 ns; VTH is set from the
        rail settled with the step on; offset sigma at most 1 mV.
-     - testmode bench at every corner prints count_off (3 at tt, ss_hot and ff_hot, 2 at ss_cold,
-       where the step generator's remaining damping keeps the third ring-back under 25 mV); the
-       8-phase sweep is not run yet.
+     - testmode bench at every corner: count_off is 3 at every corner (own row count_off_min), and
+       the third disabled ring-back clears VTH by 3.95 mV at ss_cold and 4.7 to 5.5 mV elsewhere
+       (margin_off_mv); cmp_block holds the offset sigma (own row cmp_offset_sigma). The 8-phase
+       sweep is not run yet.
    * - R10
      - The VBP filter holds the damper's zero at the pre-step rail, 13.2 mV above the settled rail,
        so a 150 mS shunt cuts the ring-back by 31%, not 40%.
