@@ -153,8 +153,11 @@ Step generator
   at tt and 18.68 mA at ss_cold, 0.2 mA over the band at tt. One diode finger of 8.6 um against
   sink fingers of 8.57 um lowers every bit by 1.2%.
 * **Rise near 0.5 ns.** The rise was 0.50 to 0.58 ns over the corners, at the edge of the band,
-  because the diode-connected gate node settles in about 80 ps once XPD lets go. The inverter
-  that releases XPD is now L = 1, so the release itself is slower.
+  because the diode-connected gate node settles in about 80 ps once XPD lets go. A slower release
+  (the inverter that drives XPD at L = 1) did not change it. A MOS capacitor on each gate node,
+  weighted like the bit, gives a rise of 0.56 to 0.67 ns and a fall of 0.58 to 0.99 ns over the
+  corners, and code 15 reads 18.47 to 19.07 mA (step_block). It costs about 4% of conductance,
+  which ends at 0.84, 1.20, 1.15 and 0.80 mS at tt, ss_cold, ss_hot and ff_hot.
 
 Comparator
 ----------
@@ -188,16 +191,16 @@ Comparator
   alone (W = 64, L = 1.25) left sigma near 1.2 mV, and narrow loads (w = 1, l = 14) added as
   much offset as the pair, because a load mismatch enters as dR/R over gm/Id. Loads of w = 4 and
   latch pairs of w = 3, l = 0.2 are the sizes that still decide within 0.8 ns at ss_hot. Latch
-  pairs of w = 4, l = 0.3 took 0.89 ns there.
-* **Systematic offset of about +1 mV.** The rail must exceed the threshold by 0.7 to 1.2 mV before
-  the first decision of 1 (one sample at tt and ss_hot), because the last decision's kickback is
-  not fully gone from the preamplifier's outputs one clock phase later. It raises the effective
-  VTH for a ring-back by the same amount.
-* **384 uA of leakage at ff_hot.** With the clock stopped low, the comparator on the inverted
-  phase sat evaluating with equal inputs, and both SR latches settled balanced in the operating
-  point, about 130 to 190 uA each. Physically a latch resolves, but the operating point that the
-  benches start from does not. TEST now gates the clock, so the StrongARM rests in reset, and clears
-  the latch; the macro then leaked 1.35 uA at ff_hot (leakage bench).
+  pairs of w = 4, l = 0.3 took 0.89 ns there. Sigma is now 1.28 mV over 20 samples at tt
+  (cmp_block, mean +1.40 mV), against 1 mV; open. A second, small preamplifier stage that raises
+  the gain ahead of the latch is the next step.
+* **Systematic offset, largest at ff_hot.** Without mismatch the rail must exceed the threshold by
+  1.33 mV at tt, 0.71 at ss_cold, 0.87 at ss_hot and 3.24 mV at ff_hot before the first decision of
+  1 (cmp_block), because the last decision's kickback is not fully gone from the preamplifier's
+  outputs one clock phase later. The threshold's kickback ripple is 3.7 mV peak to peak at tt and
+  7.0 mV at ff_hot. This raises the effective VTH for a ring-back by the same amount. Open.
+* **Supply current.** The lower loads take the comparator from 148 to 338 uA at tt (268 to 427 uA
+  over the corners), in test mode only.
 
 Test mode
 ---------

@@ -120,7 +120,7 @@ run exists yet.
        the falling edge, CMP1 on the rising edge), which leaves half a period less the decision time
        for setup and a whole period for hold.
      - rtl/dr_seq.sv; testmode bench (its logic has no delays, so it does not show the margin);
-       the flow's input delays from dr_cmp's decision times (0.38 to 0.72 ns at 5 mV overdrive,
+       the flow's input delays from dr_cmp's decision times (0.41 to 0.77 ns at 5 mV overdrive,
        cmp_block bench) are not built yet.
    * - S3
      - The tester sees only the board side of the 0.66 ohm, 12.4 mV above the die rail with the
