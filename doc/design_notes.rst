@@ -179,8 +179,8 @@ Comparator
   corners, and the gain is 5.4 to 6.4 at every corner (operating point and AC of dr_cmp alone).
 * **Preamplifier bandwidth.** With the old loads the preamplifier passed 79 to 89% of a 120 MHz
   rail signal against its DC gain (ss_hot to tt), so a ring-back 4 mV over VTH read as under it.
-  This was the cause of the disabled count of 2 at ss_cold. Loads of about 5 kohm give 94% at
-  every corner.
+  At ss_cold (84%) this was enough to miss a third disabled ring-back 3.7 mV over VTH. Loads of
+  about 5 kohm give 94% at every corner.
 * **Offset bench read the kicked threshold.** cmp_block read the filtered threshold at the output's
   flip, and that node carries 1.8 to 3.8 mV of kickback ripple, so one sample's offset moved by
   up to half of it. The threshold now sits still and the rail, which is also the compared input,
