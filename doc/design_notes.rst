@@ -161,6 +161,31 @@ Step generator
   gate node several hundred mV up while off, so 12.9 mA flowed with STEP low. The pull-down stays
   strong and its driver is weak and long.
 
+* **Where the conductance at 120 MHz comes from.** We split the block's VDD connection device by
+  device in an AC run at 120 MHz. About 1.0 of the 1.08 mS at tt flows in the sink cascodes'
+  drains, and holding the four gate nodes still removes 0.8 mS of it, so the gate nodes move with
+  the rail. They move because PB and PC follow the rail only to 0.14% and 2.4%, VC moves 4%, and
+  each gate node picks up the rail through its source cascode's drain junction and overlap. Any
+  source error reaches the rail nine times over through the sink mirror. Four times the MOS
+  capacitance on PB and three times on PC and VC brought the conductance to 0.81, 1.17, 1.11 and
+  0.77 mS at tt, ss_cold, ss_hot and ff_hot (from 1.08, 1.69, 1.47 and 1.00, step_block). The
+  direct coupling into the gate nodes remains, which a pfet cascode hanging from the rail cannot
+  avoid.
+* **A stiffer VC made it worse.** Eight times the current in XPV and the VC diodes raised the
+  conductance at ss_cold to 1.85 mS, because XPV has only 0.1 V of Vsd there and then follows the
+  rail. It was not kept.
+* **Full scale sagged after the edge.** Code 15 read 2.4% under its operating-point value 15 to
+  29 ns after the edge, because the sinks' turn-on kicks VC through the cascodes' Cgs and VC
+  recovers through 6 uA of bias. The larger VC capacitor cuts the kick, and code 15 read 19.14 mA
+  at tt and 18.68 mA at ss_cold, 0.2 mA over the band at tt. One diode finger of 8.6 um against
+  sink fingers of 8.57 um lowers every bit by 1.2%.
+* **Rise near 0.5 ns.** The rise was 0.50 to 0.58 ns over the corners, at the edge of the band,
+  because the diode-connected gate node settles in about 80 ps once XPD lets go. A slower release
+  (the inverter that drives XPD at L = 1) did not change it. A MOS capacitor on each gate node,
+  weighted like the bit, gives a rise of 0.56 to 0.67 ns and a fall of 0.58 to 0.99 ns over the
+  corners, and code 15 reads 18.47 to 19.07 mA (step_block). It costs about 4% of conductance,
+  which ends at 0.84, 1.20, 1.15 and 0.80 mS at tt, ss_cold, ss_hot and ff_hot.
+
 Comparator
 ----------
 
@@ -172,15 +197,64 @@ Comparator
 * **Kickback ripple of 12 mV** with 0.2 pF on VTH. The on-die filter is now 5 pF behind about
   0.9 kohm.
 * **Offset.** Doubling the preamplifier pair to W = 80 made the offset worse (sigma 2.6 mV), so
-  the pair stays at W = 40. Sigma is 1.72 mV over 19 seeds at tt, against 1 mV; open.
-* **Systematic offset of -5.1 mV at ff_hot** (cmp_block bench, one sample), against -1.6 mV at tt
-  and -1.0 mV at ss_hot. Kickback through the preamplifier's gate-drain capacitance is suspected;
-  it is not explained yet. Open.
-* **384 uA of leakage at ff_hot.** With the clock stopped low, the comparator on the inverted
-  phase sat evaluating with equal inputs, and both SR latches settled balanced in the operating
-  point, about 130 to 190 uA each. Physically a latch resolves, but the operating point that the
-  benches start from does not. TEST now gates the clock, so the StrongARM rests in reset, and clears
-  the latch; the macro then leaked 1.35 uA at ff_hot (leakage bench).
+  the pair stayed at W = 40. Sigma was 1.72 mV over 19 seeds at tt, against 1 mV.
+* **Preamplifier in triode, so -5.1 mV at ff_hot.** The tail resistor sets the tail current to
+  PS/RT, so the drop across each load is PS·RL/(2·RT), and with RL/RT = 1.6 it grew past the
+  pair's Vgs less Vdsat. At ff_hot the loads took 0.84 V and left the pair 49 mV of Vds, with a
+  differential gain of 0.40 (3.7 at tt, 10.5 at ss_cold), so the StrongARM and its kickback set
+  the offset there. RT now equals RL within the heads, the drop is 0.38 to 0.55 V over the
+  corners, and the gain is 5.4 to 6.4 at every corner (operating point and AC of dr_cmp alone).
+* **Preamplifier bandwidth.** With the old loads the preamplifier passed 79 to 89% of a 120 MHz
+  rail signal against its DC gain (ss_hot to tt), so a ring-back 4 mV over VTH read as under it.
+  At ss_cold (84%) this was enough to miss a third disabled ring-back 3.7 mV over VTH. Loads of
+  about 5 kohm give 94% at every corner.
+* **Offset bench read the kicked threshold.** cmp_block read the filtered threshold at the output's
+  flip, and that node carries 1.8 to 3.8 mV of kickback ripple, so one sample's offset moved by
+  up to half of it. The threshold now sits still and the rail, which is also the compared input,
+  ramps at 40 uV/ns across it, as a ring-back does against VTH. The offset is the rail's excess at
+  the first rising decision.
+* **Where the offset is.** By the kit's matching the StrongARM's latch pairs (w = 2, l = 0.15)
+  gave about 5.5 mV at the StrongARM input, more than its input pair. A larger preamplifier pair
+  alone (W = 64, L = 1.25) left sigma near 1.2 mV, and narrow loads (w = 1, l = 14) added as
+  much offset as the pair, because a load mismatch enters as dR/R over gm/Id. Loads of w = 4 and
+  latch pairs of w = 3, l = 0.2 are the sizes that still decide within 0.8 ns at ss_hot. Latch
+  pairs of w = 4, l = 0.3 took 0.89 ns there. Sigma is now 1.28 mV over 20 samples at tt
+  (cmp_block, mean +1.40 mV), against 1 mV; open. A second, small preamplifier stage that raises
+  the gain ahead of the latch is the next step.
+* **Systematic offset, largest at ff_hot.** Without mismatch the rail must exceed the threshold by
+  1.33 mV at tt, 0.71 at ss_cold, 0.87 at ss_hot and 3.24 mV at ff_hot before the first decision of
+  1 (cmp_block), because the last decision's kickback is not fully gone from the preamplifier's
+  outputs one clock phase later. The threshold's kickback ripple is 3.7 mV peak to peak at tt and
+  7.0 mV at ff_hot. This raises the effective VTH for a ring-back by the same amount. Open.
+* **Supply current.** The lower loads take the comparator from 148 to 338 uA at tt (268 to 427 uA
+  over the corners), in test mode only.
+
+Test mode
+---------
+
+The tester program in the testmode bench runs three windows at code 15. The first holds START
+from 20 to 101 ns with EN high, and VTH is sampled 25 mV above SENSE at 100 ns, 73 ns after the
+step. The second (EN high) starts at 220 ns and the third (EN low) at 560 ns, and EN falls with the
+second window's START at 440 ns. Every START thus comes at least 110 ns (five decay times of the
+tank) after the last step release or EN change, and one corner runs 782 ns of simulated time, about
+24 minutes with two runs sharing the machine.
+
+* **Windows started on the last event's ring.** The EN-low window used to start 70 ns after the
+  previous step release and EN's fall, while the rail still rang about 4 mV. With 110 ns of quiet
+  the rail moves 0.5 to 0.7 mV peak to peak in the 20 ns before the EN-high START and 2.0 to 2.3 mV
+  before the EN-low START (ss_cold and tt, schematic).
+* **Third disabled ring-back over VTH and still not counted.** With the new program and the old
+  comparator and step generator, the third disabled ring-back peaked 3.7 mV above VTH at ss_cold
+  and count_off stayed 2. The 1 ns sampling loses about 2 mV of a 29 mV ring-back, and the old
+  preamplifier passed only 84% of a 120 MHz ring at ss_cold (see Comparator). With the new
+  comparator the same ring-back, 3.95 mV over VTH, is counted.
+* **Disabled damping other than the step generator.** At ss_cold the third disabled ring-back is
+  about 28 mV, where 18.5 mA into the bare tank gives 32.5 mV. The loss equals about 3 mS across the
+  tank, of which the step generator is 1.2 mS and the two comparators 0.2 mS. The rest is in the
+  disabled dampers and bias and is not traced yet.
+* **Step from the bias block.** The EN-low window measures 18.30 mA at ss_cold and 19.12 mA at tt
+  from the board current, where step_block gives 18.47 and 18.93 mA from an ideal 20 uA. The
+  difference is IBSTEP from dr_bias.
 
 Layout
 ------
