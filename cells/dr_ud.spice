@@ -1,39 +1,103 @@
 .subckt dr_ud VDDIO VDD VSS EN VBPU VBNU
 
 * SENSE REPLICA AND FILTER
+* The filter resistor is open through the pre-charge and the servo's fast phase, so the kick
+* that VBPU takes when the copies switch off never reaches the held sense gate.
 Xreplica VBPU VBPU VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; one unit, so the sense runs at 17 x 10 uA
-Xrfilter VBPU vgate VSS sky130_fd_pr__res_high_po_0p35 l=27.5 ; 26 kohm against 2 pF and the sense gates, 2.6 MHz at typical
+Xfilterswitchn VBPU filtered filterend VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfilterswitchp VBPU filteredb filterend VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrfilter filterend vgate VSS sky130_fd_pr__res_high_po_0p35 l=27.5 ; 26 kohm against 2 pF and the sense gates, 2.6 MHz at typical
 Xcfilter vgate VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; large against the sense gates, which couple to the rail
 
 * PRE-CHARGE
-* The filter sees only the 10 uA bias, so for about 45 ns after EN rises the copies pull
-* VBPU and the switch bypasses most of the filter resistor. The mirror gate stays pulled up
-* for the pulse, so the source device wakes only once the sense gate has settled.
-Xprereplica0 VBPU VBPU prechargesupply VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; ten diode copies and ten sinks slew the filter in the pulse
-Xpresink0 VBPU VBNU prechargesink VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xprereplica1 VBPU VBPU prechargesupply VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xpresink1 VBPU VBNU prechargesink VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xprereplica2 VBPU VBPU prechargesupply VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xpresink2 VBPU VBNU prechargesink VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xprereplica3 VBPU VBPU prechargesupply VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xpresink3 VBPU VBNU prechargesink VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xprereplica4 VBPU VBPU prechargesupply VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xpresink4 VBPU VBNU prechargesink VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xprereplica5 VBPU VBPU prechargesupply VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xpresink5 VBPU VBNU prechargesink VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xprereplica6 VBPU VBPU prechargesupply VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xpresink6 VBPU VBNU prechargesink VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xprereplica7 VBPU VBPU prechargesupply VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xpresink7 VBPU VBNU prechargesink VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xprereplica8 VBPU VBPU prechargesupply VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xpresink8 VBPU VBNU prechargesink VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xprereplica9 VBPU VBPU prechargesupply VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xpresink9 VBPU VBNU prechargesink VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpresupply prechargesupply prechargeb VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; wide, so the copies share the replica source voltage
-Xpresinkswitch prechargesink precharge VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xrpre VBPU prechargeres VSS sky130_fd_pr__res_high_po_0p69 l=1.0 ; with the switch and the copies, a pre-charge corner near 30 MHz
-Xprecharge vgate prechargeb prechargeres VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xprechargen vgate precharge prechargeres VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The filter sees only the 10 uA bias, so for about 20 ns after EN rises thirty diode copies
+* and thirty sinks hold VBPU with 300 uA and a transmission gate shorts the filter resistor.
+* The copies are switched at their gates, because switching a drain or a source couples a step
+* into VBNU. The mirror gate stays pulled up for the pulse, so the source device wakes only once
+* the sense gate has settled.
+Xprereplica0 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpresink0 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprereplica1 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpresink1 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprereplica2 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpresink2 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprereplica3 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpresink3 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprereplica4 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpresink4 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprereplica5 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpresink5 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprereplica6 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpresink6 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprereplica7 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpresink7 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprereplica8 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpresink8 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprereplica9 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpresink9 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprereplica10 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpresink10 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprereplica11 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpresink11 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprereplica12 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpresink12 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprereplica13 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpresink13 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprereplica14 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpresink14 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprereplica15 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpresink15 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprereplica16 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpresink16 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprereplica17 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpresink17 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprereplica18 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpresink18 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprereplica19 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpresink19 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprereplica20 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpresink20 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprereplica21 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpresink21 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprereplica22 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpresink22 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprereplica23 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpresink23 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprereplica24 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpresink24 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprereplica25 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpresink25 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprereplica26 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpresink26 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprereplica27 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpresink27 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprereplica28 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpresink28 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprereplica29 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpresink29 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreplicaswitch replicagate copieson VBPU VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xreplicaoff replicagate copieson VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsinkswitch sinkgate copieson VBNU VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsinkoff sinkgate copiesoff VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprecharge vgate prechargeb VBPU VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xprechargen vgate precharge VBPU VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* VBNU BOOST
+* The bias block's 10 uA alone takes about 40 ns to lift the bleed gates. For the first 8 ns
+* a resistor feeds about 90 uA into nine more diode units, so VBNU starts near its final value,
+* and the rest of the pre-charge lets it settle on the one diode.
+Xboostsupply boostfeed boostb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xrboost boostfeed VBNU VSS sky130_fd_pr__res_high_po_0p35 l=8.4 ; about 8 kohm
+Xboostswitch VBNU boost boostdiodes VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xboostdiode0 boostdiodes VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xboostdiode1 boostdiodes VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xboostdiode2 boostdiodes VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xboostdiode3 boostdiodes VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xboostdiode4 boostdiodes VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xboostdiode5 boostdiodes VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xboostdiode6 boostdiodes VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xboostdiode7 boostdiodes VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xboostdiode8 boostdiodes VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SENSE
 Xsense0 fold vgate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; L=0.25 keeps DIBL small as the fold node moves
@@ -56,7 +120,7 @@ Xsense16 fold vgate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd
 
 * BLEED
 Xbleedref VBNU VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; gate area kept small, VBNU charges from 10 uA
-Xbleed0 fold VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbleed0 fold VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nineteen units against the diode less the servo's share
 Xbleed1 fold VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbleed2 fold VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbleed3 fold VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -72,7 +136,9 @@ Xbleed12 fold VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 p
 Xbleed13 fold VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbleed14 fold VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbleed15 fold VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xbleedtrim fold VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=0.85 l=1.0 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 ; sets the diode idle near 2 uA
+Xbleed16 fold VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbleed17 fold VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbleed18 fold VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FOLD
 * The cascode gate sits on VDD, so the fold node follows the rail and the sense pfet keeps
@@ -163,6 +229,46 @@ Xsource78 VDD mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3
 Xsource79 VDD mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 Xpullup mirror gateon well well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; holds the mirror gate against the cascode current
 
+* MIRROR PRESET
+* At 2 uA the mirror gate would take about 250 ns to fall from the well to its idle level. After
+* the VBNU boost and until the source device is live, twenty more diode units share the mirror
+* gate and 40 uA is sunk from it, so the gate sits near its idle level when the servo starts.
+Xpresetdiode0 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode1 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode2 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode3 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode4 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode5 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode6 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode7 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode8 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode9 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode10 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode11 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode12 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode13 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode14 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode15 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode16 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode17 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode18 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode19 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetswitch presetdrain presetiob mirror well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpresetcascode presetdrain VDD presetfoot VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpresetsink0 presetfoot presetgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpresetsink1 presetfoot presetgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpresetsink2 presetfoot presetgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpresetsink3 presetfoot presetgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpresetpass presetgate preset VBNU VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpresetoff presetgate presetb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* preset level shifter, off while VDD is absent
+Xpshiftn presetiob preset VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpshiftnb presetio presetb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpshiftp presetiob presetio VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xpshiftpb presetio presetiob VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xpdefault presetio VDDIO VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * WELL SWITCH
 Xwellio well VDD VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries the pull-up current while disabled
 Xwellcore well VDDIO VDD well sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -170,8 +276,8 @@ Xwellcore well VDDIO VDD well sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=
 * LEVEL SHIFTER
 * The shifter runs from VDDIO, so the pull-up stays on whenever VDDIO is absent. With VDD
 * absent both inputs are low and the weak default pull-down decides the latch.
-Xshiftn gateonb on VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xshiftnb gateon onb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xshiftn gateonb live VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xshiftnb gateon hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xshiftp gateonb gateon VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xshiftpb gateon gateonb VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xdefault gateon VDDIO VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, leaves the gate pulled up while VDD is absent
@@ -179,7 +285,7 @@ Xdefault gateon VDDIO VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218
 * ENABLE AND PRE-CHARGE PULSE
 Xenbuf EN VSS VSS VDD VDD enable sky130_fd_sc_hd__buf_1
 Xdelayin enable VSS VSS VDD VDD delayb sky130_fd_sc_hd__inv_1
-Xrdelay delayb delayrc VSS sky130_fd_pr__res_high_po_0p35 l=160
+Xrdelay delayb delayrc VSS sky130_fd_pr__res_high_po_0p35 l=67
 Xcdelay delayrc VSS sky130_fd_pr__cap_mim_m3_1 w=13.0 l=13.0
 Xdelayout delayrc VSS VSS VDD VDD delayed sky130_fd_sc_hd__inv_1
 Xdelayoutb delayed VSS VSS VDD VDD delayedb sky130_fd_sc_hd__inv_1
@@ -187,9 +293,71 @@ Xonb enable delayed VSS VSS VDD VDD onb sky130_fd_sc_hd__nand2_1
 Xon onb VSS VSS VDD VDD on sky130_fd_sc_hd__inv_1
 Xpre enable delayedb VSS VSS VDD VDD prechargeb sky130_fd_sc_hd__nand2_1
 Xpreinv prechargeb VSS VSS VDD VDD precharge sky130_fd_sc_hd__inv_1
+* the copies switch off two gate delays after the transmission gate has opened
+Xcopiesdelay precharge VSS VSS VDD VDD copiesdelayed sky130_fd_sc_hd__inv_1
+Xcopiesoff copiesdelayed VSS VSS VDD VDD copiesonb sky130_fd_sc_hd__inv_1
+Xcopiesoffb copiesonb VSS VSS VDD VDD copiesoff sky130_fd_sc_hd__inv_1
+Xcopieson copiesoff VSS VSS VDD VDD copieson sky130_fd_sc_hd__inv_1
+
+* VBNU boost pulse, the first 8 ns of the pre-charge
+Xrdelayboost delayb delayrcboost VSS sky130_fd_pr__res_high_po_0p35 l=27
+Xcdelayboost delayrcboost VSS sky130_fd_pr__cap_mim_m3_1 w=13.0 l=13.0
+Xboostend delayrcboost VSS VSS VDD VDD boostended sky130_fd_sc_hd__inv_1
+Xboostendb boostended VSS VSS VDD VDD boostopen sky130_fd_sc_hd__inv_1
+Xboostb enable boostopen VSS VSS VDD VDD boostb sky130_fd_sc_hd__nand2_1
+Xboost boostb VSS VSS VDD VDD boost sky130_fd_sc_hd__inv_1
+Xholdgate enable boostended VSS VSS VDD VDD hold sky130_fd_sc_hd__nand2_1
+Xlive hold VSS VSS VDD VDD live sky130_fd_sc_hd__inv_1
+Xpresetb enable delayedb boostended VSS VSS VDD VDD presetb sky130_fd_sc_hd__nand3_1
+Xpreset presetb VSS VSS VDD VDD preset sky130_fd_sc_hd__inv_1
+
+* IDLE SERVO
+* Two copies of a source unit are held against a 4 uA replica copy. The amplifier integrates
+* the difference on the trim gate, which steals part of the bleed diode's current, so the bleed
+* follows. The trim gate is held at VBNU while EN is low and through the VBNU boost, which drives
+* its capacitor. It then floats on the slow tail alone until the source device is live, so it
+* does not wind up against a mirror that is held off.
+Xcopy0 copy mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 ; two source units, 4 uA at the target idle of 160 uA
+Xcopy1 copy mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xcopydiode copy copy VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrefsource reference VBPU VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xrefdiode reference reference VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* amplifier
+Xpaircopy servodiode copy servotail VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpairref trimgate reference servotail VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xloaddiode servodiode servodiode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small and low-Vt, so the mirror node follows a 0.2 uA tail
+Xloadout trimgate servodiode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* slow tail, about 10 nA, always on while enabled
+Xslowsource slowbias VBPU VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 0.2 uA keeps the bias node stiff
+Xslowdiode slowbias slowbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xslowtail servotail slowbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* fast tail, about 0.5 uA, only in the fast pulse
+* Switched at its gate, so no floating node is left between a switch and the tail.
+Xfastpass fastgate fast VBNU VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfastoff fastgate fastb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfasttail servotail fastgate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* trim
+Xcservo trimgate VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+Xsteal VBNU trimgate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 0.7 uA with the trim gate at VBNU, as the servo settles at typical
+Xhold trimgate hold VBNU VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* FAST PULSE
+Xrdelayfast delayb delayrcfast VSS sky130_fd_pr__res_high_po_0p35 l=117
+Xcdelayfast delayrcfast VSS sky130_fd_pr__cap_mim_m3_1 w=13.0 l=13.0
+Xfastend delayrcfast VSS VSS VDD VDD fastended sky130_fd_sc_hd__inv_1
+Xfastendb fastended VSS VSS VDD VDD fastopen sky130_fd_sc_hd__inv_1
+Xfastb on fastopen VSS VSS VDD VDD fastb sky130_fd_sc_hd__nand2_1
+Xfast fastb VSS VSS VDD VDD fast sky130_fd_sc_hd__inv_1
+Xfilteredb enable fastended VSS VSS VDD VDD filteredb sky130_fd_sc_hd__nand2_1
+Xfiltered filteredb VSS VSS VDD VDD filtered sky130_fd_sc_hd__inv_1
 
 * WIRE LOADS
 Cwire_mirror mirror VSS 10f
 Cwire_fold fold VSS 10f
 Cwire_vgate vgate VSS 5f
+Cwire_copy copy VSS 5f
 .ends
