@@ -13,7 +13,8 @@ Xcfilter vgate VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; large against the sens
 * The filter sees only the 10 uA bias, so for about 20 ns after EN rises thirty diode copies
 * and thirty sinks hold VBPU with 300 uA and a transmission gate shorts the filter resistor.
 * The copies are switched at their gates, because switching a drain or a source couples a step
-* into VBNU. The mirror gate stays pulled up for the pulse, so the source device wakes only once
+* into VBNU. Every gate switch here is a low-Vt transmission gate, because a regular-Vt one
+* passes 0.9 V from a 1.62 V gate at ss_cold only about 50 mV short. The mirror gate stays pulled up for the pulse, so the source device wakes only once
 * the sense gate has settled.
 Xprereplica0 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xpresink0 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -75,9 +76,11 @@ Xprereplica28 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.
 Xpresink28 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xprereplica29 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xpresink29 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xreplicaswitch replicagate copieson VBPU VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xreplicaswitch replicagate copieson VBPU VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreplicaswitchp replicagate copiesoff VBPU VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xreplicaoff replicagate copieson VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsinkswitch sinkgate copieson VBNU VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsinkswitch sinkgate copieson VBNU VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsinkswitchp sinkgate copiesoff VBNU VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xsinkoff sinkgate copiesoff VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xprecharge vgate prechargeb VBPU VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xprechargen vgate precharge VBPU VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -259,7 +262,8 @@ Xpresetsink0 presetfoot presetgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 a
 Xpresetsink1 presetfoot presetgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpresetsink2 presetfoot presetgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpresetsink3 presetfoot presetgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpresetpass presetgate preset VBNU VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpresetpass presetgate preset VBNU VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpresetpassp presetgate presetb VBNU VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpresetoff presetgate presetb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * preset level shifter, off while VDD is absent
@@ -306,7 +310,7 @@ Xboostend delayrcboost VSS VSS VDD VDD boostended sky130_fd_sc_hd__inv_1
 Xboostendb boostended VSS VSS VDD VDD boostopen sky130_fd_sc_hd__inv_1
 Xboostb enable boostopen VSS VSS VDD VDD boostb sky130_fd_sc_hd__nand2_1
 Xboost boostb VSS VSS VDD VDD boost sky130_fd_sc_hd__inv_1
-Xholdgate enable boostended VSS VSS VDD VDD hold sky130_fd_sc_hd__nand2_1
+Xholdgate enable boostended iopresent VSS VSS VDD VDD hold sky130_fd_sc_hd__nand3_1
 Xlive hold VSS VSS VDD VDD live sky130_fd_sc_hd__inv_1
 Xpresetb enable delayedb boostended VSS VSS VDD VDD presetb sky130_fd_sc_hd__nand3_1
 Xpreset presetb VSS VSS VDD VDD preset sky130_fd_sc_hd__inv_1
@@ -314,8 +318,8 @@ Xpreset presetb VSS VSS VDD VDD preset sky130_fd_sc_hd__inv_1
 * IDLE SERVO
 * Two copies of a source unit are held against a 4 uA replica copy. The amplifier integrates
 * the difference on the trim gate, which steals part of the bleed diode's current, so the bleed
-* follows. The trim gate is held at VBNU while EN is low and through the VBNU boost, which drives
-* its capacitor. It then floats on the slow tail alone until the source device is live, so it
+* follows. The trim gate is held at VBNU while EN is low, while VDDIO is absent, and through the
+* VBNU boost, which drives its capacitor. It then floats on the slow tail alone until the source device is live, so it
 * does not wind up against a mirror that is held off.
 Xcopy0 copy mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 ; two source units, 4 uA at the target idle of 160 uA
 Xcopy1 copy mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
@@ -336,14 +340,24 @@ Xslowtail servotail slowbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.121
 
 * fast tail, about 0.5 uA, only in the fast pulse
 * Switched at its gate, so no floating node is left between a switch and the tail.
-Xfastpass fastgate fast VBNU VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfastpass fastgate fast VBNU VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfastpassp fastgate fastb VBNU VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfastoff fastgate fastb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xfasttail servotail fastgate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * trim
 Xcservo trimgate VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 Xsteal VBNU trimgate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 0.7 uA with the trim gate at VBNU, as the servo settles at typical
-Xhold trimgate hold VBNU VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xhold trimgate hold VBNU VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xholdp trimgate live VBNU VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* VDDIO PRESENT
+* With VDDIO absent the copy carries nothing, so the servo is held as before the source device
+* is live, to avoid winding up. The pull-up is weak and runs only while EN is high.
+Xiosense iopresentb VDDIO VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xiopull iopresentb delayb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xiooff iopresentb delayb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xiopresent iopresentb VSS VSS VDD VDD iopresent sky130_fd_sc_hd__inv_1
 
 * FAST PULSE
 Xrdelayfast delayb delayrcfast VSS sky130_fd_pr__res_high_po_0p35 l=117

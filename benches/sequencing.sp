@@ -1,0 +1,66 @@
+dipless-rail supply sequencing: each rail absent while the other is at its maximum
+.include benches/bench_rail.inc
+.include benches/bench_macro.inc
+.include cells/dipless_rail.spice
+
+* SUPPLIES
+* Copy a has VDDIO absent and copy b has VDD absent, each with the other rail at its maximum.
+* EN rises at 150 ns, and the missing rail comes up from 450 to 500 ns with EN still high.
+Vboard_a board_a 0 1.98
+Vio_a io_a 0 pwl(0 0 450n 0 500n 3.6)
+Vboard_b board_b 0 pwl(0 0 450n 0 500n 1.98)
+Vio_b io_b 0 3.6
+xrail_a board_a rail_a 0 bench_rail
+xio_a io_a vddio_a 0 bench_rail cdecap=100p
+xrail_b board_b rail_b 0 bench_rail
+xio_b io_b vddio_b 0 bench_rail cdecap=100p
+
+* MACROS
+Ven en 0 pwl(0 0 150n 0 150.1n 1.98)
+xa rail_a vddio_a 0 en bench_macro
+xb rail_b vddio_b 0 en bench_macro
+
+.tran 100p 900n 0 1n
+.control
+save i(Vboard_a) i(Vio_a) i(Vboard_b) i(Vio_b)
+run
+meas tran ivdd_a_off avg i(Vboard_a) from=100n to=150n
+meas tran ivddio_a_off avg i(Vio_a) from=100n to=150n
+meas tran ivdd_b_off avg i(Vboard_b) from=100n to=150n
+meas tran ivddio_b_off avg i(Vio_b) from=100n to=150n
+meas tran ivdd_a_on avg i(Vboard_a) from=350n to=450n
+meas tran ivddio_a_on avg i(Vio_a) from=350n to=450n
+meas tran ivdd_b_on avg i(Vboard_b) from=350n to=450n
+meas tran ivddio_b_on avg i(Vio_b) from=350n to=450n
+meas tran ivdd_a_up avg i(Vboard_a) from=800n to=900n
+meas tran ivddio_a_up avg i(Vio_a) from=800n to=900n
+meas tran ivdd_b_up avg i(Vboard_b) from=800n to=900n
+meas tran ivddio_b_up avg i(Vio_b) from=800n to=900n
+
+* EN LOW
+let noio_off_vdd_ua = abs(ivdd_a_off) * 1e6
+let noio_off_vddio_ua = abs(ivddio_a_off) * 1e6
+let nocore_off_vdd_ua = abs(ivdd_b_off) * 1e6
+let nocore_off_vddio_ua = abs(ivddio_b_off) * 1e6
+echo "noio_off_vdd_ua = $&noio_off_vdd_ua"
+echo "noio_off_vddio_ua = $&noio_off_vddio_ua"
+echo "nocore_off_vdd_ua = $&nocore_off_vdd_ua"
+echo "nocore_off_vddio_ua = $&nocore_off_vddio_ua"
+
+* EN HIGH, ONE RAIL ABSENT
+let noio_on_vddio_ua = abs(ivddio_a_on) * 1e6
+let noio_on_vdd_ma = abs(ivdd_a_on) * 1000
+let nocore_on_vdd_ua = abs(ivdd_b_on) * 1e6
+let nocore_on_vddio_ma = abs(ivddio_b_on) * 1000
+echo "noio_on_vddio_ua = $&noio_on_vddio_ua"
+echo "noio_on_vdd_ma = $&noio_on_vdd_ma"
+echo "nocore_on_vdd_ua = $&nocore_on_vdd_ua"
+echo "nocore_on_vddio_ma = $&nocore_on_vddio_ma"
+
+* BOTH RAILS UP AGAIN
+let noio_up_iq_ma = (abs(ivdd_a_up) + abs(ivddio_a_up)) * 1000
+let nocore_up_iq_ma = (abs(ivdd_b_up) + abs(ivddio_b_up)) * 1000
+echo "noio_up_iq_ma = $&noio_up_iq_ma"
+echo "nocore_up_iq_ma = $&nocore_up_iq_ma"
+.endc
+.end
