@@ -22,6 +22,11 @@ Rload_ibstep ibstep 0 10k
 Cwire_vbpu vbpu 0 20f
 Cwire_vbnu vbnu 0 20f
 
+* BLEED OFFSET
+* 0.2 uA into VBNU raises the bleed by about 4 uA, as a mismatch of the bleed diode would, so
+* the idle printed below shows the servo removing it.
+Ioffset 0 vbnu pwl(0 0 10n 0 10.1n 0.2u)
+
 * UNDERSHOOT DAMPER
 * EN rises at 10 ns, so the pre-charge and the servo's fast phase run in the record.
 Ven en_source 0 pwl(0 0 10n 0 10.1n {vdd})

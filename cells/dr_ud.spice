@@ -11,7 +11,9 @@ Xcfilter vgate VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; large against the sens
 
 * PRE-CHARGE
 * The filter sees only the 10 uA bias, so for about 20 ns after EN rises thirty diode copies
-* and thirty sinks hold VBPU with 300 uA and a transmission gate shorts the filter resistor.
+* and thirty-two sinks hold VBPU with about 300 uA and a transmission gate shorts the filter
+* resistor. The two extra sinks make up for the servo's share of the VBNU diode current (about
+* 7%), so each copy carries what the replica carries afterwards.
 * The copies are switched at their gates, because switching a drain or a source couples a step
 * into VBNU. Every gate switch here is a low-Vt transmission gate, because a regular-Vt one
 * passes 0.9 V from a 1.62 V gate at ss_cold only about 50 mV short. The mirror gate stays pulled up for the pulse, so the source device wakes only once
@@ -76,6 +78,8 @@ Xprereplica28 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.
 Xpresink28 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xprereplica29 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xpresink29 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpresink30 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpresink31 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xreplicaswitch replicagate copieson VBPU VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xreplicaswitchp replicagate copiesoff VBPU VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xreplicaoff replicagate copieson VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -235,7 +239,9 @@ Xpullup mirror gateon well well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 a
 * MIRROR PRESET
 * At 2 uA the mirror gate would take about 250 ns to fall from the well to its idle level. After
 * the VBNU boost and until the source device is live, twenty more diode units share the mirror
-* gate and 40 uA is sunk from it, so the gate sits near its idle level when the servo starts.
+* gate and 80 uA is sunk from it, so the gate sits near its idle level when the servo starts.
+* Twice the idle current per unit lets the gate slew within the window, and leaves it only
+* about 25 mV below its idle level.
 Xpresetdiode0 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 Xpresetdiode1 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 Xpresetdiode2 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
@@ -262,6 +268,10 @@ Xpresetsink0 presetfoot presetgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 a
 Xpresetsink1 presetfoot presetgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpresetsink2 presetfoot presetgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpresetsink3 presetfoot presetgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpresetsink4 presetfoot presetgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpresetsink5 presetfoot presetgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpresetsink6 presetfoot presetgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpresetsink7 presetfoot presetgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpresetpass presetgate preset VBNU VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpresetpassp presetgate presetb VBNU VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpresetoff presetgate presetb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -339,11 +349,10 @@ Xslowdiode slowbias slowbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=
 Xslowtail servotail slowbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * fast tail, about 0.5 uA, only in the fast pulse
-* Switched at its gate, so no floating node is left between a switch and the tail.
-Xfastpass fastgate fast VBNU VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xfastpassp fastgate fastb VBNU VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xfastoff fastgate fastb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xfasttail servotail fastgate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Switched at its drain, where the step couples into VBNU only through the overlap. Switching
+* its gate shared about 26 fC with VBNU and dipped it by 40 mV as the source device went live.
+Xfasttail fastdrain VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfastswitch servotail fast fastdrain VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * trim
 Xcservo trimgate VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
@@ -360,7 +369,7 @@ Xiooff iopresentb delayb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 Xiopresent iopresentb VSS VSS VDD VDD iopresent sky130_fd_sc_hd__inv_1
 
 * FAST PULSE
-Xrdelayfast delayb delayrcfast VSS sky130_fd_pr__res_high_po_0p35 l=117
+Xrdelayfast delayb delayrcfast VSS sky130_fd_pr__res_high_po_0p35 l=260
 Xcdelayfast delayrcfast VSS sky130_fd_pr__cap_mim_m3_1 w=13.0 l=13.0
 Xfastend delayrcfast VSS VSS VDD VDD fastended sky130_fd_sc_hd__inv_1
 Xfastendb fastended VSS VSS VDD VDD fastopen sky130_fd_sc_hd__inv_1
