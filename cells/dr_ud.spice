@@ -7,6 +7,13 @@ Xreplica VBPU VBPU VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=
 Xfilterswitchn VBPU filtered filterend VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfilterswitchp VBPU filteredb filterend VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xrfilter filterend vgate VSS sky130_fd_pr__res_high_po_0p35 l=27.5 ; 26 kohm against 2 pF and the sense gates, 2.6 MHz at typical
+
+* From about 10 ns after the copies switch off until the fast phase ends, a 3 kohm path lets the
+* sense gate settle on VBPU within a few tens of ns, so the servo's fast phase trims against the
+* sense current that the filter will hold.
+Xsettlen VBPU settling settleend VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsettlep VBPU settlingb settleend VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrsettle settleend vgate VSS sky130_fd_pr__res_high_po_0p35 l=2
 Xcfilter vgate VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; large against the sense gates, which couple to the rail
 
 * PRE-CHARGE
@@ -369,13 +376,18 @@ Xiooff iopresentb delayb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 Xiopresent iopresentb VSS VSS VDD VDD iopresent sky130_fd_sc_hd__inv_1
 
 * FAST PULSE
-Xrdelayfast delayb delayrcfast VSS sky130_fd_pr__res_high_po_0p35 l=260
+Xrdelayfast delayb delayrcfast VSS sky130_fd_pr__res_high_po_0p35 l=420
 Xcdelayfast delayrcfast VSS sky130_fd_pr__cap_mim_m3_1 w=13.0 l=13.0
 Xfastend delayrcfast VSS VSS VDD VDD fastended sky130_fd_sc_hd__inv_1
 Xfastendb fastended VSS VSS VDD VDD fastopen sky130_fd_sc_hd__inv_1
 Xfastb on fastopen VSS VSS VDD VDD fastb sky130_fd_sc_hd__nand2_1
 Xfast fastb VSS VSS VDD VDD fast sky130_fd_sc_hd__inv_1
 Xfilteredb enable fastended VSS VSS VDD VDD filteredb sky130_fd_sc_hd__nand2_1
+Xrdelaysettle delayb delayrcsettle VSS sky130_fd_pr__res_high_po_0p35 l=100
+Xcdelaysettle delayrcsettle VSS sky130_fd_pr__cap_mim_m3_1 w=13.0 l=13.0
+Xsettlestart delayrcsettle VSS VSS VDD VDD settlestarted sky130_fd_sc_hd__inv_1
+Xsettlingb enable settlestarted fastopen VSS VSS VDD VDD settlingb sky130_fd_sc_hd__nand3_1
+Xsettling settlingb VSS VSS VDD VDD settling sky130_fd_sc_hd__inv_1
 Xfiltered filteredb VSS VSS VDD VDD filtered sky130_fd_sc_hd__inv_1
 
 * WIRE LOADS
