@@ -245,30 +245,31 @@ Xpullup mirror gateon well well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 a
 
 * MIRROR PRESET
 * At 2 uA the mirror gate would take about 250 ns to fall from the well to its idle level. After
-* the VBNU boost and until the source device is live, twenty more diode units share the mirror
-* gate and 80 uA is sunk from it, so the gate sits near its idle level when the servo starts.
+* the VBNU boost and until the source device is live, twenty diode units of their own are joined
+* to the mirror gate and 80 uA is sunk from them, so the gate sits near its idle level when the
+* servo starts. Their gates stay on their own node, so they add no load to the mirror afterwards.
 * Twice the idle current per unit lets the gate slew within the window, and leaves it only
 * about 25 mV below its idle level.
-Xpresetdiode0 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-Xpresetdiode1 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-Xpresetdiode2 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-Xpresetdiode3 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-Xpresetdiode4 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-Xpresetdiode5 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-Xpresetdiode6 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-Xpresetdiode7 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-Xpresetdiode8 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-Xpresetdiode9 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-Xpresetdiode10 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-Xpresetdiode11 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-Xpresetdiode12 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-Xpresetdiode13 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-Xpresetdiode14 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-Xpresetdiode15 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-Xpresetdiode16 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-Xpresetdiode17 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-Xpresetdiode18 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-Xpresetdiode19 presetdrain mirror VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode0 presetdrain presetdrain VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode1 presetdrain presetdrain VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode2 presetdrain presetdrain VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode3 presetdrain presetdrain VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode4 presetdrain presetdrain VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode5 presetdrain presetdrain VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode6 presetdrain presetdrain VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode7 presetdrain presetdrain VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode8 presetdrain presetdrain VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode9 presetdrain presetdrain VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode10 presetdrain presetdrain VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode11 presetdrain presetdrain VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode12 presetdrain presetdrain VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode13 presetdrain presetdrain VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode14 presetdrain presetdrain VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode15 presetdrain presetdrain VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode16 presetdrain presetdrain VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode17 presetdrain presetdrain VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode18 presetdrain presetdrain VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+Xpresetdiode19 presetdrain presetdrain VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 Xpresetswitch presetdrain presetiob mirror well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpresetcascode presetdrain VDD presetfoot VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpresetsink0 presetfoot presetgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -283,12 +284,13 @@ Xpresetpass presetgate preset VBNU VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad
 Xpresetpassp presetgate presetb VBNU VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpresetoff presetgate presetb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* preset level shifter, off while VDD is absent
+* preset level shifter, switch off while VDD is absent
 Xpshiftn presetiob preset VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xpshiftnb presetio presetb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xpshiftp presetiob presetio VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xpshiftpb presetio presetiob VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xpdefault presetio VDDIO VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpdefaultb presetiob VSS VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with VDD absent both inputs are low, and this decides the latch
 
 * WELL SWITCH
 Xwellio well VDD VDDIO well sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries the pull-up current while disabled
