@@ -5,11 +5,13 @@ dipless-rail supply sequencing: each rail absent while the other is at its maxim
 
 * SUPPLIES
 * Copy a has VDDIO absent and copy b has VDD absent, each with the other rail at its maximum.
-* EN rises at 150 ns, and the missing rail comes up from 450 to 500 ns with EN still high.
-Vboard_a board_a 0 1.98
+* The present rail ramps up in the first 50 ns, as at power-up, because an operating point with
+* the rail already up can settle the level shifters in a state that no ramp reaches. EN rises at
+* 150 ns, and the missing rail comes up from 450 to 500 ns with EN still high.
+Vboard_a board_a 0 pwl(0 0 50n 1.98)
 Vio_a io_a 0 pwl(0 0 450n 0 500n 3.6)
 Vboard_b board_b 0 pwl(0 0 450n 0 500n 1.98)
-Vio_b io_b 0 3.6
+Vio_b io_b 0 pwl(0 0 50n 3.6)
 xrail_a board_a rail_a 0 bench_rail
 xio_a io_a vddio_a 0 bench_rail cdecap=100p
 xrail_b board_b rail_b 0 bench_rail

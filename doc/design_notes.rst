@@ -81,20 +81,72 @@ Undershoot damper
   the bleed's output conductance ate the difference current as the fold node moved 0.2 V. The
   sense went to L = 0.25, the bleed to L = 1, the cascode wider and the mirror ratio to 80.
 * **Idle set open-loop.** The idle follows the ratio of bleed to sense at about 80 uA per mV of
-  offset, so ff_hot drifts to 460 uA. A 38-transistor version with a slow idle servo held the
+  offset, so ff_hot drifted to 460 uA. A 38-transistor version with a slow idle servo held the
   idle at 0.20 to 0.24 mA over corners but gave only 1.2 mA at -40 mV, because the idle budget
   limits the sense current to about 190 uA and only a third of it swings for a 40 mV dip, and it
-  took about 4 us to wake. It was not adopted. Open.
+  took about 4 us to wake. It was not adopted.
 * **Larger units alone do not hold the idle.** With mismatch on, the block's idle at tt was within
   3% of 184 uA for 12 of 20 seeds and 305 uA to 2.09 mA for the other 8 (ud_block bench). By the
   kit's matching figures the 1.25/0.5 pfet_g5v0d10v5 diode that sets the mirror ratio of 80 scatters
   about 15 mV, and the replica and nfet diode about 3.5 mV each, against about 0.6 mV that would keep
   the idle under 0.3 mA. Two versions with four-unit diodes and larger sense and bleed units lost
   the balance of sense and bleed (idle 2 and 23 mA), because any change of geometry moves that
-  balance by a few percent. A slow servo that compares a copy of the mirror current with a bias
-  current and trims a small part of the bleed is the planned fix.
-* **Source current at -40 mV over corners.** 2.04 mA at tt, 1.73 at ss_cold, 1.12 at ss_hot and
-  1.72 at ff_hot (ud_block bench), so the 2 mA budget holds at tt only. Open.
+  balance by a few percent. The idle servo below replaced this approach.
+
+The idle servo compares two copies of a source unit with a 4 uA replica copy and integrates the
+difference on a 0.5 pF trim gate. The trim gate drives a small nfet that steals part of the bleed
+diode's current, so all nineteen bleed units follow. Its tail is about 10 nA after the wake (a
+loop near 300 kHz) and 0.5 uA in a fast phase that starts when the source device goes live. The
+failures below were met on the way.
+
+* **Degenerated trim far from its balance.** With 400 kohm under the steal device the servo
+  balanced with the trim gate at 1.11 V, while the preset to VBNU leaves it at 0.87 V. An
+  undegenerated w = 0.42, l = 5 device balances within a few mV of VBNU at tt.
+* **Slow tail bias kicked below ground.** A 5 nA bias node fell to -0.5 V when the tail node
+  stepped and took microseconds to return. The bias diode now carries about 0.2 uA, and the tail
+  is a w = 0.42, l = 4 device at about a twentieth of it.
+* **Starved amplifier.** With 0.2 uA in regular-Vt w = 1, l = 2 loads the mirror node needed about
+  40 ns to slew, so the fast phase did nothing. The loads are low-Vt w = 0.42, l = 1, the trim
+  capacitor 0.5 pF and the fast tail 0.5 uA.
+* **VBNU too slow for a short pre-charge.** The bias block's 10 uA took about 40 ns to lift
+  0.5 pF of gates, and the shared PD master reached its final current only 60 ns after EN. VBNU
+  now has a pfet master of its own in the UD bias section of dr_bias, and for the first 8 ns an
+  8 kohm feed drives nine more diode units.
+* **Pre-charge copies switched at drain or source.** Either way a step coupled into VBNU and
+  dipped it 35 mV. The copies are now switched at their gates, through low-Vt transmission gates,
+  because a regular-Vt gate passed VBNU about 50 mV short at ss_cold. A pfet_01v8_lvt has no
+  model at L = 0.15, so those halves use 0.35.
+* **VBPU kick reached the sense gate.** When the copies switch off VBPU jumps about 150 mV for a
+  few ns, which the 26 kohm filter carried onto the held sense gate as several mV. The filter
+  resistor is now open through the pre-charge, and a 3 kohm path joins the sense gate to VBPU
+  from 10 ns after the source goes live until the fast phase ends.
+* **Pre-charge copies 7% short.** The sinks copy the bleed diode, which carries 10 uA less the
+  servo's steal, so VBPU and the sense gate sat 7 to 8 mV high at release. Thirty-two sinks now
+  feed thirty copies.
+* **Mirror gate slow to leave the well.** At 2 uA the mirror gate needs about 250 ns to fall to its
+  idle level, and a fast phase that saw no copy current drove the trim the wrong way. Twenty diode
+  units of their own and 80 uA preset the gate between the boost and release. Their gates sit on
+  their own node, because on the mirror gate they added load.
+* **Gate-switched fast tail.** Joining its 30 fF gate to VBNU took 26 fC and dipped VBNU 40 mV
+  as the source went live. The fast tail is switched at its drain.
+* **Servo wound up without VDDIO.** With VDDIO absent the copies carry nothing, so the trim gate
+  ran to its rail. A VDDIO-present sense now holds the trim gate at VBNU, as before release.
+* **Preset level shifter undefined without VDD.** Both inputs are low, and the latch settled with
+  its switch half on, drawing 6 to 12 uA from VDDIO (sequencing bench, tt). A weak pull-up on the
+  switch side decides it.
+* **pfet w = 0.42, l = 20 at ss.** The kit's bin gives a negative Pclm and stops ngspice. That
+  device is l = 8.
+* **Wake longer than 40 ns.** After release, VBNU and the sense gate still settle for 50 to 100 ns,
+  and a fast phase that ended earlier trimmed against that transient, so the idle at 250 ns was no
+  better with the servo than with its inputs swapped. The fast phase now lasts about 140 ns at tt
+  and 90 ns at ff_hot, and the idle 240 to 290 ns after EN is 74 to 251 uA over the corners
+  (ud_block, schematic). Finishing inside 40 ns is open.
+* **Fault invisible at nominal.** The trim gate's preset sits at the servo's balance, so with its
+  inputs swapped the idle at 250 ns read the same. The ud_block bench injects 0.2 uA into VBNU,
+  about 4 uA of bleed offset, which the sound servo removes and the swapped one doubles.
+* **Source current at -40 mV.** It follows the idle, because the mirror gate must slew about
+  100 mV in 2 ns: 1.31 mA at tt, 1.45 at ss_cold, 0.88 at ss_hot and 1.39 at ff_hot with the
+  servo's idle (ud_block, schematic), against 2.09 mA at tt with 606 uA of idle. Open.
 
 Step generator
 --------------
