@@ -18,9 +18,9 @@ Xcfilter vgate VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; large against the sens
 
 * PRE-CHARGE
 * The filter sees only the 10 uA bias, so for about 20 ns after EN rises thirty diode copies
-* and thirty-two sinks hold VBPU with about 300 uA and a transmission gate shorts the filter
-* resistor. The two extra sinks make up for the servo's share of the VBNU diode current (about
-* 7%), so each copy carries what the replica carries afterwards.
+* and thirty-four sinks hold VBPU with about 300 uA and a transmission gate shorts the filter
+* resistor. The four extra sinks make up for the servo's share of the VBNU diode current (about
+* 12%), so each copy carries what the replica carries afterwards.
 * The copies are switched at their gates, because switching a drain or a source couples a step
 * into VBNU. Every gate switch here is a low-Vt transmission gate, because a regular-Vt one
 * passes 0.9 V from a 1.62 V gate at ss_cold only about 50 mV short. The mirror gate stays pulled up for the pulse, so the source device wakes only once
@@ -87,6 +87,8 @@ Xprereplica29 VBPU replicagate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.
 Xpresink29 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpresink30 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpresink31 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpresink32 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpresink33 VBPU sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xreplicaswitch replicagate copieson VBPU VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xreplicaswitchp replicagate copiesoff VBPU VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xreplicaoff replicagate copieson VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -134,7 +136,7 @@ Xsense16 fold vgate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd
 
 * BLEED
 Xbleedref VBNU VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; gate area kept small, VBNU charges from 10 uA
-Xbleed0 fold VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nineteen units against the diode less the servo's share
+Xbleed0 fold VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twenty units against the diode less the servo's share
 Xbleed1 fold VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbleed2 fold VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbleed3 fold VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -153,6 +155,7 @@ Xbleed15 fold VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 p
 Xbleed16 fold VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbleed17 fold VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbleed18 fold VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbleed19 fold VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FOLD
 * The cascode gate sits on VDD, so the fold node follows the rail and the sense pfet keeps
@@ -365,7 +368,7 @@ Xfastswitch servotail fast fastdrain VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0
 
 * trim
 Xcservo trimgate VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-Xsteal VBNU trimgate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 0.7 uA with the trim gate at VBNU, as the servo settles at typical
+Xsteal VBNU trimgate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 1.2 uA with the trim gate at VBNU, as the servo settles at typical
 Xhold trimgate hold VBNU VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xholdp trimgate live VBNU VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

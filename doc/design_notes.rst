@@ -134,19 +134,25 @@ failures below were met on the way.
 * **Preset level shifter undefined without VDD.** Both inputs are low, and the latch settled with
   its switch half on, drawing 6 to 12 uA from VDDIO (sequencing bench, tt). A weak pull-up on the
   switch side decides it.
+* **Trim out of range under mismatch.** With nineteen bleed units and 0.7 uA of steal, the trim
+  could add at most 13 uA to the diode current, and one of 20 samples at tt (quiescent bench,
+  schematic) left the source device at 18 uA of idle. Twenty units with about 1.2 uA of steal
+  double that range.
 * **pfet w = 0.42, l = 20 at ss.** The kit's bin gives a negative Pclm and stops ngspice. That
   device is l = 8.
 * **Wake longer than 40 ns.** After release, VBNU and the sense gate still settle for 50 to 100 ns,
   and a fast phase that ended earlier trimmed against that transient, so the idle at 250 ns was no
-  better with the servo than with its inputs swapped. The fast phase now lasts about 140 ns at tt
-  and 90 ns at ff_hot, and the idle 240 to 290 ns after EN is 74 to 251 uA over the corners
-  (ud_block, schematic). Finishing inside 40 ns is open.
+  better with the servo than with its inputs swapped. The source device goes live 22 ns after EN at
+  tt (17 ns at ff_hot), and the fast phase now ends 125 ns after EN at tt (98 ns at ff_hot). The
+  idle 240 to 290 ns after EN is 88 uA at tt, 75 at ss_cold, 107 at ss_hot and 251 at ff_hot
+  (ud_block, schematic, with the injected offset). Finishing inside 40 ns is open.
 * **Fault invisible at nominal.** The trim gate's preset sits at the servo's balance, so with its
   inputs swapped the idle at 250 ns read the same. The ud_block bench injects 0.2 uA into VBNU,
   about 4 uA of bleed offset, which the sound servo removes and the swapped one doubles.
 * **Source current at -40 mV.** It follows the idle, because the mirror gate must slew about
-  100 mV in 2 ns: 1.31 mA at tt, 1.45 at ss_cold, 0.88 at ss_hot and 1.39 at ff_hot with the
-  servo's idle (ud_block, schematic), against 2.09 mA at tt with 606 uA of idle. Open.
+  100 mV in 2 ns. With the preset diodes' gates on the mirror it was 1.31 mA at tt; on a node of
+  their own it is 1.62 mA at tt, 1.79 at ss_cold, 1.09 at ss_hot and 1.39 at ff_hot (ud_block,
+  schematic), against 2.09 mA at tt with 606 uA of idle. Open.
 
 Step generator
 --------------

@@ -56,15 +56,18 @@ run exists yet.
        and EN is high.
      - In the dr_ud schematic, for the g5v0d10v5 source device, diode and pull-up; the core pfet_01v8
        sense, replica and switches keep their bodies on VDD, because none of them reaches VDDIO.
-       The sequencing bench is not built yet (a tt transient of dr_ud alone, run while designing,
-       drew 0.3 nA from VDD with VDDIO at 0 and EN low, and 0.9 nA with VDD at 0).
+       The sequencing bench holds each rail absent with the other at its maximum, with rows of the
+       project's own on each figure: at tt every current with a rail absent is at most 1.14 uA, and
+       the enabled current returns to 0.66 mA once VDDIO comes up. Once VDD comes up under a high EN
+       the macro draws 38 mA from VDD (row seq_nocore_up, listed as unmet).
    * - R7
      - An nfet sense between node A' and VDD leaves the UD dead at ss, 0 C, VDD 1.98 V, VDDIO 3.0 V,
        and a 0.9 mm source device has its pole near 45 MHz.
      - serious
      - The sense stage is the OD's, in the core domain, folded through an nfet_g5v0d10v5 cascode
        into the VDDIO diode; the source device shrinks to about 145 um.
-     - ud_block bench at tt; the crossing run is not recorded yet; neg_cut (stretch).
+     - ud_block bench at every corner (row ud_source_40mv, at least 2 mA, listed as unmet at 1.09
+       to 1.79 mA); the crossing run is not recorded yet; neg_cut (stretch).
    * - R8
      - A pre-charge that shorts the VBP filter freezes the instantaneous rail onto VBP, turning M1 on
        to several mA or leaving the OD deaf to the first ring-back.
