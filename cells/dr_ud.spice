@@ -2,7 +2,8 @@
 
 * SENSE REPLICA AND FILTER
 * The filter resistor is open through the pre-charge and the servo's fast phase, so the kick
-* that VBPU takes when the copies switch off never reaches the held sense gate.
+* that VBPU takes when the copies switch off never reaches the held sense gate. While EN is low it
+* is closed, so the sense gate follows VBPU to VDD and the sense array is off.
 Xreplica VBPU VBPU VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; one unit, so the sense runs at 17 x 10 uA
 Xfilterswitchn VBPU filtered filterend VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfilterswitchp VBPU filteredb filterend VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -102,8 +103,9 @@ Xprechargen vgate precharge VBPU VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 
 * The bias block's 10 uA alone takes about 40 ns to lift the bleed gates. For the first 8 ns
 * a resistor feeds about 90 uA into nine more diode units, so VBNU starts near its final value,
 * and the rest of the pre-charge lets it settle on the one diode.
-Xboostsupply boostfeed boostb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xboostsupply boostfeed boostb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; L = 0.35 for its off-state leakage at ff_hot
 Xrboost boostfeed VBNU VSS sky130_fd_pr__res_high_po_0p35 l=8.4 ; about 8 kohm
+Xvbnuoff VBNU delayb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the bleed gates at VSS while EN is low, against the boost switch's leakage
 Xboostswitch VBNU boost boostdiodes VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xboostdiode0 boostdiodes VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xboostdiode1 boostdiodes VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -387,7 +389,8 @@ Xfastend delayrcfast VSS VSS VDD VDD fastended sky130_fd_sc_hd__inv_1
 Xfastendb fastended VSS VSS VDD VDD fastopen sky130_fd_sc_hd__inv_1
 Xfastb on fastopen VSS VSS VDD VDD fastb sky130_fd_sc_hd__nand2_1
 Xfast fastb VSS VSS VDD VDD fast sky130_fd_sc_hd__inv_1
-Xfilteredb enable fastended VSS VSS VDD VDD filteredb sky130_fd_sc_hd__nand2_1
+Xfilteredgate enable fastopen VSS VSS VDD VDD filtered sky130_fd_sc_hd__nand2_1
+Xfilteredb filtered VSS VSS VDD VDD filteredb sky130_fd_sc_hd__inv_1
 Xrdelaysettle delayb delayrcsettle VSS sky130_fd_pr__res_high_po_0p35 l=100
 Xcdelaysettle delayrcsettle VSS sky130_fd_pr__cap_mim_m3_1 w=13.0 l=13.0
 Xsettlestart delayrcsettle VSS VSS VDD VDD settlestarted sky130_fd_sc_hd__inv_1

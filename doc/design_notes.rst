@@ -144,15 +144,17 @@ failures below were met on the way.
   and a fast phase that ended earlier trimmed against that transient, so the idle at 250 ns was no
   better with the servo than with its inputs swapped. The source device goes live 22 ns after EN at
   tt (17 ns at ff_hot), and the fast phase now ends 125 ns after EN at tt (98 ns at ff_hot). The
-  idle 240 to 290 ns after EN is 88 uA at tt, 75 at ss_cold, 107 at ss_hot and 251 at ff_hot
-  (ud_block, schematic, with the injected offset). Finishing inside 40 ns is open.
+  idle 240 to 290 ns after EN is 73 uA at tt, 75 at ss_cold, 76 at ss_hot and 136 at ff_hot
+  (ud_block, schematic, with the injected offset), still rising towards the servo's balance of
+  about 130 uA at tt. Finishing inside 40 ns is open.
 * **Fault invisible at nominal.** The trim gate's preset sits at the servo's balance, so with its
   inputs swapped the idle at 250 ns read the same. The ud_block bench injects 0.2 uA into VBNU,
   about 4 uA of bleed offset, which the sound servo removes and the swapped one doubles.
 * **Source current at -40 mV.** It follows the idle, because the mirror gate must slew about
-  100 mV in 2 ns. With the preset diodes' gates on the mirror it was 1.31 mA at tt; on a node of
-  their own it is 1.62 mA at tt, 1.79 at ss_cold, 1.09 at ss_hot and 1.39 at ff_hot (ud_block,
-  schematic), against 2.09 mA at tt with 606 uA of idle. Open.
+  100 mV in 2 ns. With the preset diodes' gates on the mirror it was 1.31 mA at tt, and 1.62 mA
+  with them on a node of their own. With the wider trim range it is 1.53 mA at tt, 1.78 at
+  ss_cold, 0.97 at ss_hot and 1.11 at ff_hot (ud_block, schematic), against 2.09 mA at tt with
+  606 uA of idle. Raising the idle would cost the UD's 0.2 mA budget, so this row is open.
 
 Step generator
 --------------
