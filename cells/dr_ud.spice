@@ -396,7 +396,6 @@ Xcdelaysettle delayrcsettle VSS sky130_fd_pr__cap_mim_m3_1 w=13.0 l=13.0
 Xsettlestart delayrcsettle VSS VSS VDD VDD settlestarted sky130_fd_sc_hd__inv_1
 Xsettlingb enable settlestarted fastopen VSS VSS VDD VDD settlingb sky130_fd_sc_hd__nand3_1
 Xsettling settlingb VSS VSS VDD VDD settling sky130_fd_sc_hd__inv_1
-Xfiltered filteredb VSS VSS VDD VDD filtered sky130_fd_sc_hd__inv_1
 
 * WIRE LOADS
 Cwire_mirror mirror VSS 10f
