@@ -138,6 +138,13 @@ failures below were met on the way.
   could add at most 13 uA to the diode current, and one of 20 samples at tt (quiescent bench,
   schematic) left the source device at 18 uA of idle. Twenty units with about 1.2 uA of steal
   double that range.
+* **Sense gate floating while disabled.** With the filter resistor open whenever the fast phase
+  had not ended, the sense gate floated with EN low, and the macro leaked 3.40 uA at ff_hot, 1.91
+  of it from VDDIO (leakage bench, schematic). The filter is now closed while EN is low, VBNU is
+  held at VSS, and the boost switch is L = 0.35.
+* **Second driver on the filter signal.** Rewiring the filter switch left the old inverter on its
+  gate node beside the new nand, and the contention drew 164 uA at ff_hot with EN low. The old
+  inverter was removed.
 * **pfet w = 0.42, l = 20 at ss.** The kit's bin gives a negative Pclm and stops ngspice. That
   device is l = 8.
 * **Wake longer than 40 ns.** After release, VBNU and the sense gate still settle for 50 to 100 ns,
