@@ -137,7 +137,9 @@ failures below were met on the way.
 * **Trim out of range under mismatch.** With nineteen bleed units and 0.7 uA of steal, the trim
   could add at most 13 uA to the diode current, and one of 20 samples at tt (quiescent bench,
   schematic) left the source device at 18 uA of idle. Twenty units with about 1.2 uA of steal
-  double that range.
+  double that range, and that sample's source idle is 136 uA. The worst iq_mc sample is 0.927 mA
+  (quiescent, tt, 20 samples, schematic), against 2.67 mA before the servo. Its VDD current is
+  0.79 mA, so the rest of the excess over the 0.9 mA aim is in the core blocks.
 * **Sense gate floating while disabled.** With the filter resistor open whenever the fast phase
   had not ended, the sense gate floated with EN low, and the macro leaked 3.40 uA at ff_hot, 1.91
   of it from VDDIO (leakage bench, schematic). The filter is now closed while EN is low, VBNU is
@@ -151,17 +153,20 @@ failures below were met on the way.
   and a fast phase that ended earlier trimmed against that transient, so the idle at 250 ns was no
   better with the servo than with its inputs swapped. The source device goes live 22 ns after EN at
   tt (17 ns at ff_hot), and the fast phase now ends 125 ns after EN at tt (98 ns at ff_hot). The
-  idle 240 to 290 ns after EN is 73 uA at tt, 75 at ss_cold, 76 at ss_hot and 136 at ff_hot
-  (ud_block, schematic, with the injected offset), still rising towards the servo's balance of
-  about 130 uA at tt. Finishing inside 40 ns is open.
+  idle 240 to 290 ns after EN is 58 uA at tt and 117 at ss_hot (ud_block, schematic, with the
+  injected offset), and was 75 at ss_cold and 136 at ff_hot before the disabled-state changes
+  below. It is still rising towards the servo's balance of about 130 uA at tt. Finishing inside
+  40 ns is open.
 * **Fault invisible at nominal.** The trim gate's preset sits at the servo's balance, so with its
   inputs swapped the idle at 250 ns read the same. The ud_block bench injects 0.2 uA into VBNU,
   about 4 uA of bleed offset, which the sound servo removes and the swapped one doubles.
 * **Source current at -40 mV.** It follows the idle, because the mirror gate must slew about
   100 mV in 2 ns. With the preset diodes' gates on the mirror it was 1.31 mA at tt, and 1.62 mA
-  with them on a node of their own. With the wider trim range it is 1.53 mA at tt, 1.78 at
-  ss_cold, 0.97 at ss_hot and 1.11 at ff_hot (ud_block, schematic), against 2.09 mA at tt with
-  606 uA of idle. Raising the idle would cost the UD's 0.2 mA budget, so this row is open.
+  with them on a node of their own. With the wider trim range and the disabled-state changes it is
+  1.43 mA at tt and 1.10 at ss_hot, and was 1.78 at ss_cold and 1.11 at ff_hot before those
+  changes (ud_block, schematic), against 2.09 mA at tt with 606 uA of idle. Raising the idle would
+  cost the UD's 0.2 mA budget, so this row is open. The negative peak cut is 7.5% at tt (step,
+  schematic), against 6.4% before the servo.
 
 Step generator
 --------------
