@@ -57,9 +57,10 @@ run exists yet.
      - In the dr_ud schematic, for the g5v0d10v5 source device, diode and pull-up; the core pfet_01v8
        sense, replica and switches keep their bodies on VDD, because none of them reaches VDDIO.
        The sequencing bench holds each rail absent with the other at its maximum, with rows of the
-       project's own on each figure: at tt every current with a rail absent is at most 1.14 uA, and
-       the enabled current returns to 0.66 mA once VDDIO comes up. Once VDD comes up under a high EN
-       the macro draws 38 mA from VDD (row seq_nocore_up, listed as unmet).
+       project's own on each figure. At tt the VDD current with VDDIO absent and EN low is 3.98 uA,
+       every other current with a rail absent is at most 0.03 uA, and the enabled current returns
+       to 0.66 mA once VDDIO comes up. At ff_hot the VDD-absent currents reach 5.6 to 18.6 uA. Once
+       VDD comes up under a high EN the macro draws 38 mA from VDD. The unmet rows are listed.
    * - R7
      - An nfet sense between node A' and VDD leaves the UD dead at ss, 0 C, VDD 1.98 V, VDDIO 3.0 V,
        and a 0.9 mm source device has its pole near 45 MHz.
