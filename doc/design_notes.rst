@@ -152,7 +152,8 @@ failures below were met on the way.
   rail over 100 ns and measures 200 ns after each ramp, when the package ring has died away. At
   tt the VDD current with VDDIO absent and EN low is 3.98 uA (sequencing, schematic). In a tt
   transient of dr_ud and dr_bias alone VBPU sits 0.82 V below VDD there, so the servo's reference
-  copy conducts about 3.8 uA; what pulls VBPU down is not found yet. At ff_hot the VDD-absent
+  copy conducts about 1 uA, and about 2 uA flows from VBPU through the closed filter into the sense
+  gate node. The sink on that node is not found yet. At ff_hot the VDD-absent
   cases draw 5.6 to 18.6 uA, for reasons not found yet. Once VDD comes
   up under a high EN the macro draws 38 mA from VDD while the UD draws 6 uA from VDDIO, so that
   current is in the core blocks. Open.
