@@ -18,7 +18,9 @@ set mos {
     XPUVBP pfet_01v8     1    0.15 1  VBP    ENI    VDD
     XMPD   pfet_01v8     4    1    1  PD     PD     VDD
     XPUPD  pfet_01v8     1    0.15 1  PD     ENI    VDD
-    XMVBNU pfet_01v8     4    1    1  VBNU   PD     VDD
+    XMVBNU pfet_01v8     4    1    1  VBNU   PDU    VDD
+    XMPDU  pfet_01v8     4    1    1  PDU    PDU    VDD
+    XPUPDU pfet_01v8     1    0.15 1  PDU    ENI    VDD
     XMPT   pfet_01v8     4    1    2  PT     PT     VDD
     XPUPT  pfet_01v8     1    0.15 1  PT     TEST   VDD
     XMIBS  pfet_01v8     4    1    2  IBSTEP PT     VDD
@@ -37,6 +39,7 @@ set mos {
     XSW1   nfet_01v8     1    0.15 1  VBPR   ENI    NS1
     XSW2   nfet_01v8     1    0.15 1  PD     ENI    NS2
     XSW3   nfet_01v8     1    0.15 1  VBPU   ENI    NS3
+    XSWU   nfet_01v8     1    0.15 1  PDU    ENI    NSU
     XSW4   nfet_01v8     1    0.15 1  PT     TEST   NS4
     XSW5   nfet_01v8     5    0.15 4  VBPB   P2     NS5
     XTN1   nfet_01v8     4    0.15 2  PC1    P1     VBP
@@ -64,6 +67,7 @@ set mos {
     XMNB   nfet_01v8     2    1    1  IBIAS  IBIAS  VSS
     XMS2   nfet_01v8     2    1    1  NS2    IBIAS  VSS
     XMS3   nfet_01v8     2    1    1  NS3    IBIAS  VSS
+    XMSU   nfet_01v8     2    1    1  NSU    IBIAS  VSS
     XMS4   nfet_01v8     4    1    1  NS4    IBIAS  VSS
 }
 
@@ -117,11 +121,11 @@ set ports {VDD VDDIO VSS IBIAS EN TEST VBP VBN ENB ASENSE VBPU VBNU IBSTEP READY
 
 # ROW ORDER
 set rows {
-    p  {XMP4R XMP4B XMP3C XSWP3 XPUB XTP1 XTP2 XSWN3P XPUVBP XMPD XPUPD XMVBNU XMPT XPUPT XMIBS
+    p  {XMP4R XMP4B XMP3C XSWP3 XPUB XTP1 XTP2 XSWN3P XPUVBP XMPD XPUPD XMVBNU XMPDU XPUPDU XMPT XPUPT XMIBS
         XMPR XMPRB XSWPRB XSWFL XMT XMTB XSWTB XP1 XP2 XP3 XP4}
-    n1 {XSW1 XSW2 XSW3 XSW4 XSW5 XTN1 XTN2 XMN3C XSWN3 XPDN XMFR XMREF XPDFL XSWAR
+    n1 {XSW1 XSW2 XSW3 XSWU XSW4 XSW5 XTN1 XTN2 XMN3C XSWN3 XPDN XMFR XMREF XPDFL XSWAR
         XN1 XN2 XN1O XN2O XN1B XSN1B XN2B XSN2B}
-    n2 {XMS5A XMS1 XMS5B XMNB XMS2 XMS3 XMS4}
+    n2 {XMS5A XMS1 XMS5B XMNB XMS2 XMS3 XMSU XMS4}
 }
 
 set track_pitch 0.7
