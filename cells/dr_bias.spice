@@ -1,8 +1,10 @@
 .subckt dr_bias VDD VDDIO VSS IBIAS EN TEST VBP VBN ENB ASENSE VBPU VBNU IBSTEP READY VFL
 
 * ENABLE AND WAKE PULSES
-XIEN EN VSS VSS VDD VDD ENN sky130_fd_sc_hd__inv_1
-XIENI ENN VSS VSS VDD VDD ENI sky130_fd_sc_hd__inv_1
+* The enable and stage-1 inverters are x4, because ENN, ENI and P1B each carry about 100 fF of drawn
+* wiring and the stage-1 switch gates, and an x1 inverter delayed the wake by 6 ns at ss_cold.
+XIEN EN VSS VSS VDD VDD ENN sky130_fd_sc_hd__inv_4
+XIENI ENN VSS VSS VDD VDD ENI sky130_fd_sc_hd__inv_4
 
 * Stage 1 (about 13 ns) and stage 2 (about 24 ns) end when the delayed ENB falls through the gate
 * threshold. READY follows after about 30 ns, and on the falling edge once the same node has risen.
@@ -13,7 +15,7 @@ XCD2 D2 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XRD3 ENN D3 VSS sky130_fd_pr__res_high_po_0p35 l=75
 XCD3 D3 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XAP1 ENI D1 VSS VSS VDD VDD P1 sky130_fd_sc_hd__and2_1
-XIP1 P1 VSS VSS VDD VDD P1B sky130_fd_sc_hd__inv_1
+XIP1 P1 VSS VSS VDD VDD P1B sky130_fd_sc_hd__inv_4
 XAP2 ENI D2 VSS VSS VDD VDD P2 sky130_fd_sc_hd__and2_1
 XIP2 P2 VSS VSS VDD VDD P2B sky130_fd_sc_hd__inv_1
 XAP3 P2 P1B VSS VSS VDD VDD P3 sky130_fd_sc_hd__and2_1

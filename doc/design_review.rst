@@ -75,8 +75,9 @@ run exists yet.
      - serious
      - Pre-charge through a fraction of the filter's resistance, never a short; READY; START waits
        for READY.
-     - wake bench at 40 ns (row wake_cut); the sweep of the step's delay from 0 to 40 ns is not
-       built yet.
+     - wake bench at 40 ns (row wake_cut); the wake sweep, the step 0 to 40 ns after EN at tt and
+       ss_cold, holds the project's row wake_sweep_better (the enabled rail no worse than disabled on
+       either peak).
    * - R9
      - Sampling every 2 ns makes the undamped count 2 at some step phases, and a VTH referred to the
        pre-step rail makes it 2 at every phase.
@@ -98,7 +99,7 @@ run exists yet.
        loop margin.
      - moderate
      - Budget gm4·I1q ≥ G·2π·150 MHz·nUT·C_A, with C_A from the drawn M1 and M4.
-     - od_loop_pm, not built yet.
+     - stab bench, row od_loop_pm at every corner, idle and peak-current points (see P6).
    * - R12
      - I(VDD) + I(VDDIO) cancels the UD's current from VDDIO into VDD.
      - moderate
@@ -115,7 +116,9 @@ run exists yet.
      - serious
      - The analog configuration of the drawn dr_od and dr_bias runs the full step bench on the
        extracted blocks at all four corners as a binding row.
-     - Not built yet: the drawn core and its configuration are on the pending list with this rule.
+     - dr_od and dr_bias are drawn and extracted, and every row of signoff/dipless_rail.toml
+       simulates their extracted netlists, so the locked peak_cut row is held on the extracted core
+       at all four corners.
    * - S2
      - The comparator outputs race the sequencer's clock. CMP0 changes just after the rising edge
        that the sequencer samples on, so one crossing can count twice.

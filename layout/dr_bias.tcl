@@ -97,10 +97,10 @@ set capacitors_2 {
 
 # Kit cells: name, cell, then pin and net pairs
 set gates {
-    XIEN inv_1   {A EN Y ENN}
-    XIENI inv_1  {A ENN Y ENI}
+    XIEN inv_4   {A EN Y ENN}
+    XIENI inv_4  {A ENN Y ENI}
     XAP1 and2_1  {A ENI B D1 X P1}
-    XIP1 inv_1   {A P1 Y P1B}
+    XIP1 inv_4   {A P1 Y P1B}
     XNCL nand2_1 {A ENI B P1B Y ENB}
     XAP2 and2_1  {A ENI B D2 X P2}
     XIP2 inv_1   {A P2 Y P2B}
@@ -111,11 +111,12 @@ set gates {
 # pin centres and widths of the kit cells, from their own views
 array set cell_pin {
     inv_1,A {0.445 1.19}   inv_1,Y {0.905 1.53}
+    inv_4,A {0.445 1.19}   inv_4,Y {1.57 1.9}
     and2_1,A {0.69 1.19}   and2_1,B {1.15 1.19}   and2_1,X {2.07 1.53}
     xor2_1,A {1.15 1.19}   xor2_1,B {0.69 1.53}   xor2_1,X {2.99 1.53}
     nand2_1,A {1.145 1.19} nand2_1,B {0.225 1.19} nand2_1,Y {0.685 0.85}
 }
-array set cell_width {inv_1 1.38 and2_1 2.3 xor2_1 3.22 nand2_1 1.38 tapvpwrvgnd_1 0.46}
+array set cell_width {inv_1 1.38 inv_4 2.3 and2_1 2.3 xor2_1 3.22 nand2_1 1.38 tapvpwrvgnd_1 0.46}
 
 set ports {VDD VDDIO VSS IBIAS EN TEST VBP VBN ENB ASENSE VBPU VBNU IBSTEP READY VFL}
 
