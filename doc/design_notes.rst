@@ -388,6 +388,16 @@ both blocks extracted (capacitance only) unless an entry says schematic.
   at 70 ns, against 30.1% and 59 ns for the schematic split into single fingers (34.1% with its
   multi-finger instances in the README's schematic sign-off run). The enable disturbance rises from 2.0 to 4.5 mV, still under 5 mV.
   Open.
+* **Floor device below L = 0.26.** With XMFS at L = 0.25 the generator gives each finger a single
+  gate contact, and the drawn straps left four fingers' gates open (LVS). XMFS is L = 0.26, where
+  every finger has contacts at both ends, as on M4.
+* **Slow enable edges in the drawn bias.** ENN, ENI and P1B each carry about 100 fF of drawn wiring
+  on top of the stage-1 switch gates, and the x1 inverters that drove them took about 6 ns to swing
+  ENI at ss_cold (wake bench, extracted). The whole wake sequence started late, and VBP was still
+  35 mV above its final value when the step came. With x4 inverters ENI swings in about 1 ns and
+  VBP is 11 mV off at the step, but the wake cut at ss_cold is 26.9% on the extracted core, against
+  27%, and the enable disturbs the rail by 6.0 mV there, when stage 1 ends and node A is released
+  far from its settled value. Open.
 * **Servo after an enable.** In bias_block with EN rising at 20 ns (schematic, tt), node A was at
   0.52 V and I1q at 9.4 uA 450 ns after the edge, and it came within 10 mV of its final value only
   about 2 us after the edge. The bench row therefore takes I1q with EN high from the operating
@@ -445,4 +455,46 @@ Stability and start-up
   The way out is a lower K = gm4/gm2, nearer the 25 to 60 of the plan, with M2 at several uA. That
   also raises node A's idle pole, but the shunt's large-signal current then has to come from M4,
   within the idle budget. It is not done here, so bias_startup stays on the pending list.
+
+Crossings
+---------
+
+`make crossings` runs each block's shortest bench at four corners that the signed-off ones miss:
+ss at 0 C with VDD 1.98 V and VDDIO 3.0 V, ff at 100 C with VDD 1.62 V and VDDIO 3.6 V, and the
+passives crossed against the transistors (ss with low resistors and capacitors at 100 C and 1.62 V,
+ff with high ones at 0 C and 1.98 V). The figures below are from od_block and stab on the
+schematic, before the x4 enable inverters and the undershoot damper's servo were merged. The
+undershoot damper, step generator and comparator benches were not run at the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - od_shunt_40mv
+     - I1q
+     - OD margin, idle / peak
+     - Servo margin
+   * - ss, 0 C, 1.98 V, 3.0 V
+     - 12.68 mA
+     - 173.9 uA
+     - 62.1 / 58.0 deg
+     - 72.3 deg
+   * - ff, 100 C, 1.62 V, 3.6 V
+     - 7.91 mA
+     - 153.3 uA
+     - 95.0 / 64.7 deg
+     - 77.8 deg
+   * - ss, passives low
+     - 8.15 mA
+     - 134.8 uA
+     - 89.3 / 59.8 deg
+     - 77.4 deg
+   * - ff, passives high
+     - 13.24 mA
+     - 180.7 uA
+     - 68.1 / 63.3 deg
+     - 72.6 deg
+
+The shunt current at ff, 100 C and 1.62 V misses the 8 mA budget by 0.09 mA. It is listed on the
+pending list as a crossing miss.
 

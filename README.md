@@ -83,15 +83,24 @@ The tests are the README's test command, which CI runs:
 
     make test
 
-`make test` lints the sequencer, runs the unit tests of the measurement code, and runs `signoff run`
-whole on each configuration in signoff/, then prints signoff/pending. The project needs `signoff`,
+`make test` lints the sequencer, runs the unit tests of the measurement code, draws dr_od and
+dr_bias (`make layout`, GDS under build/gds), and runs `signoff run` whole on each configuration in
+signoff/, then prints signoff/pending. signoff/dipless_rail.toml holds every row of the macro, with
+dr_od and dr_bias simulated as their extracted netlists (capacitance only) and the other blocks as
+schematics; signoff/dr_od.toml and signoff/dr_bias.toml add DRC, LVS and a row on each drawn block
+alone. The project needs `signoff`,
 the sign-off command installed on this machine, and judges by it alone. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is a row on
 signoff/pending, where each unmet row and each part not built yet stands with its reason.
 
+`make -j4 crossings` runs each block's shortest bench at the corners that the ranges allow and the
+signed-off corners miss (signoff/crossings/crossings.toml), outside CI; its figures are recorded in
+doc/design_notes.rst.
+
 The other tools are ngspice 45 with XSPICE and Icarus Verilog's ivlng engine (the sequencer runs in
-the benches through d_cosim), Verilator for lint, and Python 3 with numpy and pytest; .ci/run
-installs the Debian packages.
+the benches through d_cosim), Magic with the kit's device generators for the layouts, KLayout and
+Netgen inside `signoff`, Verilator for lint, and Python 3 with numpy and pytest; .ci/run installs
+the Debian packages.
 
 ## Layout of the tree
 
@@ -101,10 +110,11 @@ installs the Debian packages.
 | rtl/dr_seq.sv | the test sequencer |
 | benches/ | ngspice decks, one a bench; the bench rail and the test-mode-off harness are includes |
 | benches/cosim/ | the sequencer's scalar-port shell for d_cosim |
-| dipless/ | measurement of the step benches' waves (settled rail, peaks, ring time, cuts) |
-| tests/ | unit tests of the measurement code |
-| signoff/ | the configuration, the locked limits (an unchanged copy) and the pending list |
-| doc/ | design review and design notes |
+| layout/ | Magic Tcl scripts that draw dr_od and dr_bias from the kit's device generators |
+| dipless/ | measurement of the step benches' waves and of the stab bench's loop gains |
+| tests/ | unit tests of the measurement code; tests/faults/ holds the planted faults |
+| signoff/ | the configurations, the locked limits (an unchanged copy) and the pending list |
+| doc/ | design review, design notes, layout pictures and their renderer |
 
 ## Pins
 
