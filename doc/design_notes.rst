@@ -69,7 +69,9 @@ Overshoot damper and bias
   od_block the shunt current peaks 2 ns after the step and then sags. M4's gate-source capacitance
   (about 0.23 pF) against the 1.5 pF VBP hold couples 13% of a rail step onto VBP, so M4 sees only
   87% of the step. A 5 pF hold gave 9.0 mA, and the 3 pF hold that was kept gives 8.54 mA at ss_hot
-  and 10.7 to 10.9 mA at tt and ss_cold (od_block, schematic).
+  and 10.7 to 10.9 mA at tt and ss_cold (od_block, schematic). With dr_od and dr_bias extracted it
+  is 7.48 mA at ss_hot (10.2 at tt), because node A's drawn capacitance slows the stage in the 2 ns
+  after the step. The three attempts (wider M4, the 3 pF hold, the 5 pF hold) leave the row open.
 * **A larger VBP hold broke the wake.** With 5 pF and the old pre-charge, the 400 uA replica and the
   5 kohm stage-2 path left VBP 170 mV above its replica when the pulse ended (startup bench, tt),
   and with 3 pF the wake cut at ss_cold fell to 13.7% and the enable disturbed the rail by 7.2 mV at
