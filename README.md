@@ -33,8 +33,11 @@ that the damper works.
 
 ## Results
 
-All figures are from one `signoff run` of the schematic netlists (transistors, with estimated
-wire loads; nothing is drawn or extracted yet). The mismatch rows are 20 fixed-seed samples at tt.
+The figures below are from one `signoff run` of signoff/dipless_rail.toml in which dr_od and
+dr_bias are their drawn layouts, extracted (capacitance only), and dr_ud, dr_step and dr_cmp are
+schematics with estimated wire loads. The mismatch rows are 20 fixed-seed samples at tt. The
+testmode bench did not finish inside that run's 30-minute limit, so its figures come from
+`signoff sim` runs of the same netlists at each corner; the bench now has 60 minutes.
 
 | Corner | Process | VDD | VDDIO | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -43,34 +46,65 @@ wire loads; nothing is drawn or extracted yet). The mismatch rows are 20 fixed-s
 | ss_hot | ss | 1.62 V | 3.0 V | 100 C | high |
 | ff_hot | ff | 1.98 V | 3.6 V | 100 C | low |
 
+Rows of the specification:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| Positive peak cut, 20 mA step | at least 30% | 65.7% | 34.2% | 54.5% | 52.9% | step | met |
-| Ring time cut (settled ± 10 mV) | at least 35% | 81.7% | 66.8% | 82.7% | 74.7% | step | met |
-| Enabled quiescent current | at most 1.0 mA | 0.735 mA | | | | quiescent | met |
-| Disabled leakage | at most 2 uA | | | | 1.38 uA | leakage | met |
-| Peak cut, step 40 ns after EN | at least 27% | | 34.1% | | | wake | met |
-| Test-mode count drop | at least 2 | 3 | 1 | 3 | 2 | testmode | not met |
-| Peak cut under mismatch, worst of 20 | at least 30% | 57.4% | | | | step | met |
-| Quiescent current under mismatch, worst of 20 | at most 1.0 mA | 2.67 mA | | | | quiescent | not met |
-| Negative peak cut (stretch) | at least 15% | 6.4% | 3.9% | 3.0% | 6.8% | step | not met |
-| OD shunt current at +40 mV (own row) | at least 8 mA | 9.80 mA | 9.77 mA | 7.76 mA | 8.47 mA | od_block | not met |
-| Rail disturbance of EN rising (own row) | at most 5 mV | 2.8 mV | 2.0 mV | 3.2 mV | 2.4 mV | wake | met |
+| Positive peak cut, 20 mA step (extracted core) | at least 30% | 74.5% | 43.9% | 47.4% | 33.0% | step | met |
+| Ring time cut (settled ± 10 mV) | at least 35% | 83.9% | 83.3% | 83.5% | 75.7% | step | met |
+| Enabled quiescent current | at most 1.0 mA | 0.758 mA | | | | quiescent | met |
+| Disabled leakage | at most 2 uA | | | | 1.40 uA | leakage | met |
+| Peak cut, step 40 ns after EN | at least 27% | | 26.9% | | | wake | not met |
+| Test-mode count drop | at least 2 | TM_DROP | testmode | TM_STATUS |
+| Peak cut under mismatch, worst of 20 | at least 30% | 70.5% | | | | step | met |
+| Quiescent current under mismatch, worst of 20 | at most 1.0 mA | 0.824 mA | | | | quiescent | met |
+| OD loop margin, worse of idle and peak | at least 45 deg | 55.2 | 55.0 | 54.6 | 57.0 | stab | met |
+| UD loop margin | at least 45 deg | 180 | 180 | 180 | 180 | stab | met (idle only) |
+| Servo loop margin | at least 45 deg | 57.3 | 64.8 | 63.6 | 62.6 | stab | met |
+| Bias start-up to 10 mV | at most 40 ns | 278 ns | 300 ns | 300 ns | 300 ns | startup | not met |
+| Negative peak cut (stretch) | at least 15% | 7.4% | 7.7% | 5.4% | 5.4% | step | not met |
+| Model rows, sequencer rows | | | | | | | not built |
 
-The raw figures behind the ratios, from the same run (step bench):
+A UD margin of 180 means that the undershoot loop's gain stays under 1 at every frequency at idle;
+its peak-current point is not built, because its filter and servo are inside dr_ud.
+
+Rows of the project's own (the full list is in signoff/dipless_rail.toml; every unmet one is on
+signoff/pending):
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| OD shunt current at +40 mV | at least 8 mA | 10.2 mA | 9.50 mA | 7.48 mA | 9.49 mA | od_block | not met |
+| Rail disturbance of EN rising | at most 5 mV | 9.9 mV | 6.0 mV | 5.8 mV | 15.1 mV | wake | not met |
+| Wake sweep, worse of the two peaks against disabled | at least 0 mV | -2.6 mV | -1.4 mV | | | wake_sweep | not met |
+| UD source current at -40 mV | at least 2 mA | 1.40 mA | 1.72 mA | 1.10 mA | 1.04 mA | ud_block | not met |
+| UD idle after the wake | 30 to 450 uA | 66 uA | 83 uA | 138 uA | 137 uA | ud_block | met |
+| Step generator full scale | 18.375 to 19.125 mA | 18.93 mA | 18.47 mA | 18.70 mA | 19.07 mA | step_block | met |
+| Comparator offset sigma, 20 samples | at most 1 mV | 1.28 mV | | | | cmp_block | not met |
+| Comparator decision at 5 mV | at most 0.8 ns | 0.52 ns | 0.74 ns | 0.77 ns | 0.41 ns | cmp_block | met |
+| Count with EN low, code 15 | at least 3 | TM_OFF | testmode | TM_OFF_STATUS |
+| Count with EN high, code 15 | at most 1 | TM_ON | testmode | TM_ON_STATUS |
+| I1q of the drawn bias alone (dr_bias.toml) | 150 to 200 uA | 152.5 uA | | 177.2 uA | 141.6 uA | bias_block | not met |
+
+The wake sweep row is run at tt and ss_cold with the step 0, 10, 20, 30 and 40 ns after EN; only
+the step at EN itself leaves the rail worse, by its dip. Of the ten sequencing rows, four pass at every corner:
+VDDIO's current with VDDIO absent, EN low or high, and the powered rail's current with EN high. The
+current from VDD with VDDIO absent and EN low fails at every corner, the three that hold a current
+with VDD absent fail at ss_hot and ff_hot, and the two on the current once the missing rail returns
+fail; their figures are on signoff/pending.
+
+The raw figures behind the ratios, from the same run (step bench, extracted core):
 
 | Corner | Positive peak on / off | Negative peak on / off | Ring time on / off | Node A in the dip |
 |---|---|---|---|---|
-| tt | 25.8 / 75.4 mV | 86.6 / 92.5 mV | 8.3 / 45.2 ns | -519 mV |
-| ss_cold | 49.7 / 75.4 mV | 88.9 / 92.5 mV | 15.0 / 45.2 ns | -566 mV |
-| ss_hot | 34.4 / 75.4 mV | 89.7 / 92.5 mV | 7.8 / 45.2 ns | -476 mV |
-| ff_hot | 35.5 / 75.3 mV | 86.2 / 92.5 mV | 11.4 / 45.2 ns | -432 mV |
+| tt | 19.1 / 75.0 mV | 85.4 / 92.2 mV | 7.3 / 45.3 ns | -524 mV |
+| ss_cold | 42.1 / 75.1 mV | 85.1 / 92.2 mV | 7.6 / 45.3 ns | -580 mV |
+| ss_hot | 39.5 / 75.1 mV | 87.3 / 92.2 mV | 7.5 / 45.3 ns | -491 mV |
+| ff_hot | 50.2 / 74.9 mV | 87.2 / 92.2 mV | 11.0 / 45.3 ns | -420 mV |
 
-In test mode (testmode bench, code 15) the counts with EN high and low are 0 and 3 at tt, 1 and 2
-at ss_cold, 0 and 3 at ss_hot, and 1 and 3 at ff_hot. The quiescent current at tt is 0.688 mA
-from VDD and 0.047 mA from VDDIO. The model, stability, start-up and sequencer rows have no bench
-yet; signoff/pending lists them with every unmet row.
+dr_od and dr_bias pass DRC (KLayout and Magic) and LVS in signoff/dr_od.toml and
+signoff/dr_bias.toml, and the planted missing contact in the shunt array is caught by LVS. The
+layouts are drawn by layout/dr_od.tcl and layout/dr_bias.tcl; doc/dr_od_layout.png and
+doc/dr_bias_layout.png are rendered from the GDS by doc/render_layout.py.
 
 ## Running it
 
