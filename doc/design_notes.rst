@@ -207,6 +207,11 @@ failures below were met on the way.
   cost the UD's 0.2 mA budget, so this row is open. The negative peak cut is 7.5% at tt (step,
   schematic), against 6.4% before the servo.
 
+* **Enable disturbs the rail with the servoed UD.** With the idle servo's wake sequence the rail
+  disturbance of an enable is 5.8 to 15.1 mV (wake bench, dr_od and dr_bias extracted), against
+  3.7 mV at tt with the undershoot damper of the first circuit on the same extracted core. The
+  wake sequence's copies, boost and preset switch within the first tens of ns. Open.
+
 Step generator
 --------------
 

@@ -168,7 +168,8 @@ findings below are the repairs that followed, with the run that covers each.
      - serious
      - The floor's XMFS could source only 230 uA there. It is now 16 fingers at L = 0.25 with
        XMFC at w = 1.0, and the 3 pF VBP hold of C7 helps too.
-     - step bench at every corner (43.3% at ss_cold, schematic); the extracted row peak_cut.
+     - step bench at every corner: 43.3% at ss_cold on the schematic, and 33.0 to 74.5% with dr_od
+       and dr_bias extracted (row peak_cut, met; ff_hot is now the worst corner).
    * - C2
      - Test mode at ss_cold counts 2 with EN low: the window starts 70 ns after the last rail event,
        the step is 4% low and the comparator's offset sigma is 1.72 mV.
@@ -204,8 +205,8 @@ findings below are the repairs that followed, with the run that covers each.
      - moderate
      - The cause was the VBP hold, not the mirror: M4's gate capacitance coupled 13% of a rail step
        onto the 1.5 pF hold. The hold is now 3 pF, with the pre-charge scaled to it.
-     - od_block at every corner (8.54 mA at ss_hot, schematic); stab bench prints the shunt current
-       with the bias held (10.3 mA).
+     - od_block at every corner: 8.54 mA at ss_hot on the schematic, 7.48 mA with the core
+       extracted (pending); stab bench prints the shunt current with the bias held (10.3 mA).
 
 Review of the plan after the first circuit
 ------------------------------------------
@@ -243,5 +244,6 @@ Review of the plan after the first circuit
      - M2 near 0.7 uA against 150 to 200 fF on node A puts the idle pole near 20 MHz.
      - moderate
      - Measured before any resize. The OD loop crosses at the tank's resonance, where the rail is
-       resistive, and keeps 72 to 87 degrees at idle and 60 to 63 degrees at the peak point.
+       resistive, and keeps 72 to 87 degrees at idle and 60 to 63 degrees at the peak point on the
+       schematic, and 55 to 57 degrees at the peak point with the core extracted.
      - stab bench at every corner (od_loop_pm, ud_loop_pm, bias_loop_pm).
