@@ -209,8 +209,8 @@ failures below were met on the way.
 
 * **Enable disturbs the rail with the servoed UD.** With the idle servo's wake sequence the rail
   disturbance of an enable is 5.8 to 15.1 mV (wake bench, dr_od and dr_bias extracted), against
-  3.7 mV at tt with the undershoot damper of the first circuit on the same extracted core. The
-  wake sequence's copies, boost and preset switch within the first tens of ns. Open.
+  3.7 mV at tt with the undershoot damper of the first circuit on the same extracted core, so most
+  of it comes from the undershoot damper's wake; which part of it is not traced yet. Open.
 
 Step generator
 --------------
