@@ -55,7 +55,7 @@ Rows of the specification:
 | Enabled quiescent current | at most 1.0 mA | 0.758 mA | | | | quiescent | met |
 | Disabled leakage | at most 2 uA | | | | 1.40 uA | leakage | met |
 | Peak cut, step 40 ns after EN | at least 27% | | 26.9% | | | wake | not met |
-| Test-mode count drop | at least 2 | TM_DROP | testmode | TM_STATUS |
+| Test-mode count drop | at least 2 | 3 | 1 | 2 | 2 | testmode | not met |
 | Peak cut under mismatch, worst of 20 | at least 30% | 70.5% | | | | step | met |
 | Quiescent current under mismatch, worst of 20 | at most 1.0 mA | 0.824 mA | | | | quiescent | met |
 | OD loop margin, worse of idle and peak | at least 45 deg | 55.2 | 55.0 | 54.6 | 57.0 | stab | met |
@@ -81,8 +81,8 @@ signoff/pending):
 | Step generator full scale | 18.375 to 19.125 mA | 18.93 mA | 18.47 mA | 18.70 mA | 19.07 mA | step_block | met |
 | Comparator offset sigma, 20 samples | at most 1 mV | 1.28 mV | | | | cmp_block | not met |
 | Comparator decision at 5 mV | at most 0.8 ns | 0.52 ns | 0.74 ns | 0.77 ns | 0.41 ns | cmp_block | met |
-| Count with EN low, code 15 | at least 3 | TM_OFF | testmode | TM_OFF_STATUS |
-| Count with EN high, code 15 | at most 1 | TM_ON | testmode | TM_ON_STATUS |
+| Count with EN low, code 15 | at least 3 | 3 | 2 | 3 | 3 | testmode | not met |
+| Count with EN high, code 15 | at most 1 | 0 | 1 | 1 | 1 | testmode | met |
 | I1q of the drawn bias alone (dr_bias.toml) | 150 to 200 uA | 152.5 uA | | 177.2 uA | 141.6 uA | bias_block | not met |
 
 The wake sweep row is run at tt and ss_cold with the step 0, 10, 20, 30 and 40 ns after EN; only
@@ -91,6 +91,11 @@ VDDIO's current with VDDIO absent, EN low or high, and the powered rail's curren
 current from VDD with VDDIO absent and EN low fails at every corner, the three that hold a current
 with VDD absent fail at ss_hot and ff_hot, and the two on the current once the missing rail returns
 fail; their figures are on signoff/pending.
+
+In test mode (code 15) the third disabled ring-back peaks 5.1, 3.7, 4.2 and 5.0 mV above VTH at
+tt, ss_cold, ss_hot and ff_hot, and the second enabled one stays 20.3, 20.3, 17.7 and 16.8 mV below
+it. At ss_cold 3.7 mV is not enough for the 1 ns sampling and the comparator's offset, so the
+disabled count is 2.
 
 The raw figures behind the ratios, from the same run (step bench, extracted core):
 
