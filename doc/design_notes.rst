@@ -345,6 +345,12 @@ tank) after the last step release or EN change, and one corner runs 782 ns of si
   from the board current, where step_block gives 18.47 and 18.93 mA from an ideal 20 uA. The
   difference is IBSTEP from dr_bias.
 
+* **Disabled count 2 at ss_cold on the drawn core.** With dr_od and dr_bias extracted and the
+  servoed undershoot damper, the third disabled ring-back at ss_cold peaks 3.7 mV above VTH (3.95 mV
+  on the schematic of the first blocks) and is not counted, so count_drop is 1 there (testmode
+  bench). The step in the macro measures 18.31 mA at ss_cold, under the 2% band that step_block
+  holds with an ideal 20 uA bias, because IBSTEP from dr_bias is low. Open.
+
 Layout
 ------
 
