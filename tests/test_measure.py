@@ -108,3 +108,25 @@ def test_missing_or_garbled_waves_fail(tmp_path):
     write_waves(short, [(0, 1.8, 1.8, 0), (1e-9, 1.8, 1.8, 0)], header="time rail_on lane")
     with pytest.raises(MeasureError):
         compare(read_waves(short))
+
+
+def wake_better_mv(tmp_path, capsys, enabled, disabled, lane):
+    write_waves(tmp_path / "wake_waves.txt", zip(lane[0], enabled, disabled, lane[1]))
+    assert main(["wake", "--waves", str(tmp_path / "wake_waves.txt")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return float(printed["better_mv"])
+
+
+def test_wake_better_takes_the_worse_peak_in_both_orders(tmp_path, rlc, capsys):
+    time, rail = rlc
+    settled = 1.8 - RESISTANCE * LANE
+    excursion = rail - settled
+    lane = (time, lane_current(time))
+    # half the ring-back but the full dip: no better on the dip, 38 mV better on the peak
+    positive_half = settled + np.where(excursion > 0, 0.5 * excursion, excursion)
+    assert wake_better_mv(tmp_path, capsys, positive_half, rail, lane) == pytest.approx(0.0, abs=0.2)
+    # a rail that rings 10% harder than disabled is worse on both peaks, so the figure is negative
+    harder = settled + 1.1 * excursion
+    assert wake_better_mv(tmp_path, capsys, harder, rail, lane) == pytest.approx(-9.3, abs=0.5)
+    # swapping the copies turns the sign
+    assert wake_better_mv(tmp_path, capsys, rail, harder, lane) == pytest.approx(7.7, abs=0.5)
