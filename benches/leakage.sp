@@ -10,6 +10,7 @@ xio io vddio 0 bench_rail cdecap=100p
 Ven en 0 0
 xdut rail vddio 0 en bench_macro
 
+.options klu
 .tran 100p 400n 0 1n
 .control
 save i(Vboard) i(Vio)

@@ -12,6 +12,7 @@ xdut rail vddio 0 en bench_macro
 
 * The mean is taken from a transient after settling, because a failed operating point would
 * silently leave the bias in a wrong state.
+.options klu
 .tran 100p 400n 0 1n
 .control
 save i(Vboard) i(Vio) v(rail)

@@ -23,6 +23,7 @@ Ven en 0 pwl(0 0 350n 0 350.1n 1.98)
 xa rail_a vddio_a 0 en bench_macro
 xb rail_b vddio_b 0 en bench_macro
 
+.options klu
 .tran 100p 1100n 0 1n
 .control
 save i(Vboard_a) i(Vio_a) i(Vboard_b) i(Vio_b)

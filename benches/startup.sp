@@ -23,6 +23,7 @@ xio_settled io_settled vddio_settled 0 bench_rail cdecap=100p
 Ven_settled en_settled 0 {vdd}
 xsettled rail_settled vddio_settled 0 en_settled bench_macro
 
+.options klu
 .tran 100p 500n 0 100p
 .control
 save v(en) v(xdut.xmacro.asense) v(xsettled.xmacro.asense) v(xdut.ready_buffered)

@@ -26,7 +26,8 @@ Ilane_on rail_on 0 pwl(0 0 20n 0 21n 20m)
 Ilane_off rail_off 0 pwl(0 0 20n 0 21n 20m)
 Vlane_copy lane_copy 0 pwl(0 0 20n 0 21n 20m)
 
-.tran 20p 140n 0 50p
+.options klu
+.tran 20p 140n 0 100p
 .control
 save v(rail_on) v(rail_off) v(lane_copy) v(xon.xmacro.asense) v(xon.xmacro.vbn)
 run

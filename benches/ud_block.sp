@@ -36,6 +36,7 @@ Vmeas_vdd rail vdd_ud 0
 Vmeas_vddio vddio vddio_ud 0
 xud vddio_ud vdd_ud 0 en vbpu vbnu dr_ud
 
+.options klu
 .tran 50p 310n 0 50p
 
 .control

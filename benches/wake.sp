@@ -28,6 +28,7 @@ Vlane_copy lane_copy 0 pwl(0 0 50n 0 51n 20m)
 
 * The record runs 200 ns past the step, so the undershoot damper's idle is read after its servo
 * has had the whole ring and its tail.
+.options klu
 .tran 20p 255n 0 50p
 .control
 save v(rail_on) v(rail_off) v(lane_copy) v(en_on) v(xon.ready_buffered) i(Vio_on)
