@@ -275,6 +275,30 @@ Step generator
   corners, and code 15 reads 18.47 to 19.07 mA (step_block). It costs about 4% of conductance,
   which ends at 0.84, 1.20, 1.15 and 0.80 mS at tt, ss_cold, ss_hot and ff_hot.
 
+* **Test-mode margin at ss_cold, a step generator with headroom (not kept).** At ss_cold, 1.62 V,
+  PC sat at 0.1 V with XMC in triode and the bit sources had 0.29 V of Vsd, so code 15 followed the
+  rail by 2.3 mS at DC (step_block: 18.10 mA at 1.55 V against 19.13 mA at 2.0 V). We tried lvt
+  source cascodes (8 um a finger for each 150 uA, l = 0.35) with XPC at w = 8, unit pfet sources
+  (w = 16, l = 1) and a diode finger of 8.72 um. Code 15 read 18.47 to 19.10 mA over the corners and
+  the conductance at 120 MHz fell to 0.65, 0.90, 0.97 and 0.60 mS at tt, ss_cold, ss_hot and ff_hot
+  (from 0.84, 1.20, 1.15 and 0.80), but code 15 still moved 4.8% from 1.55 to 2.0 V at ss_cold. In a
+  shortened test-mode deck at ss_cold (EN low throughout, extracted dr_od and dr_bias) the third
+  disabled ring-back cleared VTH by 5.32 mV against 5.24 mV with the present cell. A gain of
+  0.08 mV did not justify the change, with ff_hot's full scale 0.03 mA inside the band, so the
+  cell was not kept.
+* **Where the rest of the slope is.** At ss_cold the reference mirror XM (L = 4) gives 2.2% more
+  current at 2.0 V than at 1.5 V, because its drain follows the rail, and the sinks' ratio moves
+  0.7% because VC follows the rail through XPV, which has under 0.15 V of Vsd. An lvt cascode on XM
+  with its gate on IBSTEP left XM near triode and coupled the rail into IBSTEP through its Cgd
+  (0.94 mS). XM at L = 8 took the slope from 3.0 to 2.3% only. Lowering VC by an lvt diode gave
+  XPV headroom but did not change the conductance at 120 MHz (0.91 against 0.97 mS at ss_cold).
+  lvt pfet sources cut the slope to 2.5% but leaked 2.1 uA at ff_hot. None was kept.
+* **Where the conductance at 120 MHz is.** With the four gate nodes held still the block's
+  conductance at ss_cold falls from 0.83 to 0.17 mS, and with PB, PC and VC held ideally only to
+  0.58 mS, so most of it reaches the rail through the gate nodes by a path other than the bias
+  lines. Low-ESR decoupling on PB, PC and VC (L = 5 MOS capacitors of the same area) changed
+  nothing, and a wider or longer sink cascode raised it. Not traced yet.
+
 Comparator
 ----------
 
@@ -351,6 +375,16 @@ tank) after the last step release or EN change, and one corner runs 782 ns of si
   bench). The step in the macro measures 18.31 mA at ss_cold, under the 2% band that step_block
   holds with an ideal 20 uA bias, because IBSTEP from dr_bias is low. Open.
 
+* **Disabled damping at ss_cold by block.** An AC run at 120 MHz of the disabled macro with code
+  15 on (scratch deck, extracted dr_od and dr_bias) gives the real part of each block's admittance
+  from the rail: step generator 1.17 mS, bias 0.39, comparators 0.27, undershoot damper 0.07, and
+  the overshoot damper nothing, 1.9 mS in all against the tank's 23.7 mS (1.6 mS at tt). The
+  third disabled ring-back comes about 21 ns after the step, so each mS costs it about 4%, or
+  1.2 mV. With EN low through the whole program (VTH then sampled on the ringing rail, 1.7 mV
+  lower) the same ring-back clears VTH by 5.24 mV and is counted, so the limit lies between 3.7 and
+  5.2 mV of margin at ss_cold. The attempts on it are the quiet tester program, the comparator
+  rework and the step generator above; the count at ss_cold stays 2. Open.
+
 Layout
 ------
 
@@ -426,6 +460,18 @@ Benches
 * **Simulation time.** The step bench took 2.8 minutes with the overshoot damper alone and
   6 minutes with the first undershoot damper (163 transistors), because device evaluation is most
   of the time. The record was shortened to 120 ns after the step, five decay times of the tank.
+
+* **CI time.** A clean-clone CI run took 50 to 59 minutes on 8 cores, with the four testmode runs
+  at 37 to 42 minutes each beside the rest. Device evaluation and matrix work are most of a run
+  (one macro copy is about 900 kit devices, each with its own set of model bins). The KLU solver
+  and, in the step bench alone, a 100 ps step limit took the step bench at tt from 141 s to
+  47 to 91 s depending on the load beside it, with peak_cut within 0.1 point, and a testmode run at
+  tt from 31 to 19 minutes with the same counts and margins. The wake bench keeps its 50 ps limit,
+  because at 100 ps its enable disturbance read 0.7 mV higher. Merging the undershoot damper's and
+  step generator's unit arrays into multi-finger devices cut a step run by another half, but the
+  kit's corner shift of Vth takes the instance's total width, so narrow units read up to 11% apart
+  at ss and the undershoot damper's idle at ss_cold moved from 83 to 131 uA. The units stay. A
+  testmode run still takes far over the architecture's 5 minutes a run.
 
 Stability and start-up
 ----------------------
