@@ -168,7 +168,7 @@ findings below are the repairs that followed, with the run that covers each.
      - serious
      - The floor's XMFS could source only 230 uA there. It is now 16 fingers at L = 0.25 with
        XMFC at w = 1.0, and the 3 pF VBP hold of C7 helps too.
-     - step bench at every corner: 43.3% at ss_cold on the schematic, and 33.0 to 74.5% with dr_od
+     - step bench at every corner: 43.3% at ss_cold on the schematic, and 33.0 to 74.6% with dr_od
        and dr_bias extracted (row peak_cut, met; ff_hot is now the worst corner).
    * - C2
      - Test mode at ss_cold counts 2 with EN low: the window starts 70 ns after the last rail event,

@@ -36,8 +36,8 @@ that the damper works.
 The figures below are from one `signoff run` of signoff/dipless_rail.toml in which dr_od and
 dr_bias are their drawn layouts, extracted (capacitance only), and dr_ud, dr_step and dr_cmp are
 schematics with estimated wire loads. The mismatch rows are 20 fixed-seed samples at tt. The
-testmode bench did not finish inside that run's 30-minute limit, so its figures come from
-`signoff sim` runs of the same netlists at each corner; the bench now has 60 minutes.
+run is CI's on a clean clone (`.ci/run`, 30.5 minutes on 8 cores, each testmode run 19 to 21
+minutes).
 
 | Corner | Process | VDD | VDDIO | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -50,13 +50,13 @@ Rows of the specification:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| Positive peak cut, 20 mA step (extracted core) | at least 30% | 74.5% | 43.9% | 47.4% | 33.0% | step | met |
+| Positive peak cut, 20 mA step (extracted core) | at least 30% | 74.6% | 44.1% | 47.3% | 33.0% | step | met |
 | Ring time cut (settled ± 10 mV) | at least 35% | 83.9% | 83.3% | 83.5% | 75.7% | step | met |
 | Enabled quiescent current | at most 1.0 mA | 0.758 mA | | | | quiescent | met |
 | Disabled leakage | at most 2 uA | | | | 1.40 uA | leakage | met |
 | Peak cut, step 40 ns after EN | at least 27% | | 26.9% | | | wake | not met |
 | Test-mode count drop | at least 2 | 3 | 1 | 2 | 2 | testmode | not met |
-| Peak cut under mismatch, worst of 20 | at least 30% | 70.5% | | | | step | met |
+| Peak cut under mismatch, worst of 20 | at least 30% | 70.6% | | | | step | met |
 | Quiescent current under mismatch, worst of 20 | at most 1.0 mA | 0.824 mA | | | | quiescent | met |
 | OD loop margin, worse of idle and peak | at least 45 deg | 55.2 | 55.0 | 54.6 | 57.0 | stab | met |
 | UD loop margin | at least 45 deg | 180 | 180 | 180 | 180 | stab | met (idle only) |
@@ -101,10 +101,10 @@ The raw figures behind the ratios, from the same run (step bench, extracted core
 
 | Corner | Positive peak on / off | Negative peak on / off | Ring time on / off | Node A in the dip |
 |---|---|---|---|---|
-| tt | 19.1 / 75.0 mV | 85.4 / 92.2 mV | 7.3 / 45.3 ns | -524 mV |
-| ss_cold | 42.1 / 75.1 mV | 85.1 / 92.2 mV | 7.6 / 45.3 ns | -580 mV |
-| ss_hot | 39.5 / 75.1 mV | 87.3 / 92.2 mV | 7.5 / 45.3 ns | -491 mV |
-| ff_hot | 50.2 / 74.9 mV | 87.2 / 92.2 mV | 11.0 / 45.3 ns | -420 mV |
+| tt | 19.0 / 75.0 mV | 85.3 / 92.1 mV | 7.3 / 45.3 ns | -524 mV |
+| ss_cold | 42.0 / 75.0 mV | 85.1 / 92.2 mV | 7.6 / 45.3 ns | -580 mV |
+| ss_hot | 39.6 / 75.0 mV | 87.2 / 92.2 mV | 7.5 / 45.3 ns | -491 mV |
+| ff_hot | 50.2 / 74.9 mV | 87.2 / 92.1 mV | 11.0 / 45.3 ns | -420 mV |
 
 dr_od and dr_bias pass DRC (KLayout and Magic) and LVS in signoff/dr_od.toml and
 signoff/dr_bias.toml, and the planted missing contact in the shunt array is caught by LVS. The
