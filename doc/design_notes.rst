@@ -291,13 +291,16 @@ Step generator
   0.7% because VC follows the rail through XPV, which has under 0.15 V of Vsd. An lvt cascode on XM
   with its gate on IBSTEP left XM near triode and coupled the rail into IBSTEP through its Cgd
   (0.94 mS). XM at L = 8 took the slope from 3.0 to 2.3% only. Lowering VC by an lvt diode gave
-  XPV headroom but did not change the conductance at 120 MHz (0.91 against 0.97 mS at ss_cold).
+  XPV headroom but barely changed the conductance at 120 MHz (0.91 against 0.97 mS at ss_cold,
+  scratch AC deck, schematic).
   lvt pfet sources cut the slope to 2.5% but leaked 2.1 uA at ff_hot. None was kept.
-* **Where the conductance at 120 MHz is.** With the four gate nodes held still the block's
-  conductance at ss_cold falls from 0.83 to 0.17 mS, and with PB, PC and VC held ideally only to
-  0.58 mS, so most of it reaches the rail through the gate nodes by a path other than the bias
-  lines. Low-ESR decoupling on PB, PC and VC (L = 5 MOS capacitors of the same area) changed
-  nothing, and a wider or longer sink cascode raised it. Not traced yet.
+* **Where the conductance at 120 MHz is.** In the lvt-source variant above, holding the four gate
+  nodes still takes the block's conductance at ss_cold from 0.83 to 0.17 mS, and holding PB, PC and
+  VC ideally takes it only to 0.58 mS, so most of it reaches the rail through the gate nodes by a
+  path other than the bias lines. On the present cell (scratch AC decks at tt and ss_cold,
+  schematic) low-ESR decoupling on PB, PC and VC (L = 5 MOS capacitors of the same area) changed
+  nothing, and the sink cascodes at twice the width raised it from 0.97 to 1.02 mS at ss_cold, or
+  at L = 1 to 1.16 mS. Not traced yet.
 
 Comparator
 ----------
@@ -463,12 +466,13 @@ Benches
 
 * **CI time.** A clean-clone CI run took 50 to 59 minutes on 8 cores, with the four testmode runs
   at 37 to 42 minutes each beside the rest. Device evaluation and matrix work are most of a run
-  (one macro copy is about 900 kit devices, each with its own set of model bins). The KLU solver
-  and, in the step bench alone, a 100 ps step limit took the step bench at tt from 141 s to
-  47 to 91 s depending on the load beside it, with peak_cut within 0.1 point, and a testmode run at
-  tt from 31 to 19 minutes with the same counts and margins. The wake bench keeps its 50 ps limit,
-  because at 100 ps its enable disturbance read 0.7 mV higher. Merging the undershoot damper's and
-  step generator's unit arrays into multi-finger devices cut a step run by another half, but the
+  (one macro copy is about 900 kit devices, each with its own set of model bins). In scratch runs
+  of the step deck at tt with one or two other runs beside it, the default solver at a 50 ps step
+  limit took 141 s and KLU at 100 ps took 91 s, with peak_cut within 0.1 point. A testmode run at
+  tt went from 31 to 19 minutes with KLU, with the same counts and margins. The wake bench keeps its
+  50 ps limit, because at 100 ps its enable disturbance read 0.7 mV higher (10.6 against 9.9 mV at
+  tt). Merging the undershoot damper's and step generator's unit arrays into multi-finger devices
+  took the step run to 47 s (run alone), but the
   kit's corner shift of Vth takes the instance's total width, so narrow units read up to 11% apart
   at ss and the undershoot damper's idle at ss_cold moved from 83 to 131 uA. The units stay. A
   testmode run still takes far over the architecture's 5 minutes a run.
