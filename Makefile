@@ -37,8 +37,20 @@ step: cosim
 	signoff sim signoff/dipless_rail.toml step --corner $(CORNER) --samples 0
 
 # SIGN-OFF: every configuration, whole; the pending list is printed whatever the verdict
+# The configurations run side by side, because the drawn blocks' own checks are short and would
+# otherwise wait for the macro's. Each one's output is printed whole once all have ended, and a
+# configuration that leaves no exit status fails.
 signoff: cosim layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build/signoff_runs; rm -f build/signoff_runs/*; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/signoff_runs/$$name.log 2>&1; echo $$? > build/signoff_runs/$$name.rc ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/signoff_runs/$$name.log; \
+	  test "$$(cat build/signoff_runs/$$name.rc 2>/dev/null)" = 0 || { echo "signoff run $$config failed"; status=1; }; \
+	done; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
 
 test: lint unit signoff

@@ -1,9 +1,8 @@
 comparator block bench
 
 * SUPPLIES
-* From 230 ns the rail, which is also the compared input, ramps at 40 uV/ns across the offset
-* against a settled threshold, as a ring-back does against VTH.
-Vrail rail 0 pwl(0 {vdd} 215n {vdd} 230n {vdd-6m} 530n {vdd+6m})
+* The rail is also the compared input. The offset has its own bench, cmp_offset.
+Vrail rail 0 {vdd}
 Vlogic logic 0 {vdd}
 
 * CLOCK
@@ -13,9 +12,8 @@ Vgate gate 0 pwl(0 {vdd} 20n {vdd} 20.05n 0 90n 0 90.05n {vdd} 130n {vdd} 130.05
 Xgate clocksource gate 0 0 logic logic clk sky130_fd_sc_hd__and2_1
 
 * THRESHOLD
-* Plus 5 mV, minus 5 mV while the clock is stopped, plus 5 mV again, then at the rail's own level.
-Vthreshold threshold 0 pwl(0 {vdd+5m} 21n {vdd+5m} 22n {vdd-5m} 131n {vdd-5m} 132n {vdd+5m}
-+ 202n {vdd+5m} 203n {vdd})
+* Plus 5 mV, minus 5 mV while the clock is stopped, then plus 5 mV again.
+Vthreshold threshold 0 pwl(0 {vdd+5m} 21n {vdd+5m} 22n {vdd-5m} 131n {vdd-5m} 132n {vdd+5m})
 Rtester threshold inn 1k
 
 * BLOCKS AND LOADS
@@ -25,7 +23,7 @@ Xflop clocksource out 0 0 logic logic flopq sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 .endc
-.tran 2p 530n 0 10p
+.tran 2p 204n 0 10p
 .save v(clk) v(out) v(rail) v(inn) v(threshold) v(xcmp.innf) i(vrail)
 
 * DECISION
@@ -44,7 +42,4 @@ set num_threads=1
 .meas tran innf_min min v(xcmp.innf) from=110n to=128n
 .meas tran kick_pp_mv param='(innf_max-innf_min)*1e3'
 
-* OFFSET
-.meas tran rail_flip find v(rail) when v(out)='vdd/2' rise=1 td=230n
-.meas tran offset_mv param='(rail_flip-vdd)*1e3'
 .end

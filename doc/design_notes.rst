@@ -476,6 +476,26 @@ Benches
   kit's corner shift of Vth takes the instance's total width, so narrow units read up to 11% apart
   at ss and the undershoot damper's idle at ss_cold moved from 83 to 131 uA. The units stay. A
   testmode run still takes far over the architecture's 5 minutes a run.
+* **CI is bound by total CPU time.** In CI's run of 04f6ab2 the spec check took 1705 s on 8 cores,
+  against about 13,500 s of simulation summed over its runs, so every core was busy to the end and
+  only less simulation shortens it. The four testmode runs were 5,000 s of it, the ten wake sweep
+  runs 2,000 s, the step bench's 24 runs 1,900 s and cmp_block's 24 runs 1,100 s. The offset ramp
+  now has its own short bench, cmp_offset, which runs at tt and over the 20 samples, while
+  cmp_block keeps the decision, current and kickback at the four corners and stops at 204 ns. The
+  ramp runs at 80 uV/ns in place of 40, which reads every offset 0.13 mV higher (two samples,
+  2.74 against 2.61 and 2.26 against 2.13 mV) and the sigma the same (1.28 mV, tt, 20 samples). A
+  50 ps step limit in cmp_offset read 0.6 to 0.9 mV off, so it keeps 10 ps. The wake sweep's last
+  delay, 40 ns, is the wake bench's own run, so it is read there (row wake_sweep_better_40) and the
+  sweep runs four delays. The drawn blocks' configurations now run beside the macro's.
+* **Stopping the tester clock rings the rail.** Two clocked comparators cost three quarters of a
+  testmode run (a 250 ns deck at tt: 15,600 timepoints and 290 s with CLK running, 5,100 and 67 s
+  with CLK held low, and the same with only the sequencer's clock held). A tester program that
+  stopped CLK while the sequencer waits cut a run from about 20 to 15 minutes, but the comparators'
+  clock current then starts and stops as a step on the rail. Restarting the clock 3.5 ns before
+  VTH was held set VTH 1.0 mV low (tt), and a restart 10 ns before a START raised the quiet rail
+  from 0.7 to 2.3 mV peak to peak, so both count windows saw a ring that the product does not
+  make. The clock runs through the whole program again. Gear integration (551 s against 475 s for
+  330 ns) and trtol = 20 (no change) did not help either.
 
 Stability and start-up
 ----------------------

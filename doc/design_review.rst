@@ -75,18 +75,19 @@ run exists yet.
      - serious
      - Pre-charge through a fraction of the filter's resistance, never a short; READY; START waits
        for READY.
-     - wake bench at 40 ns (row wake_cut); the wake sweep, the step 0 to 40 ns after EN at tt and
-       ss_cold, holds the project's row wake_sweep_better (the enabled rail no worse than disabled on
-       either peak).
+     - wake bench at 40 ns (row wake_cut); the wake sweep, the step 0 to 30 ns after EN at tt and
+       ss_cold, holds the project's row wake_sweep_better, and the wake bench's own run at 40 ns the
+       row wake_sweep_better_40 (the enabled rail no worse than disabled on either peak).
    * - R9
      - Sampling every 2 ns makes the undamped count 2 at some step phases, and a VTH referred to the
        pre-step rail makes it 2 at every phase.
      - serious
      - Two StrongARM comparators on opposite clock phases sample every 1 ns; VTH is set from the
        rail settled with the step on; offset sigma at most 1 mV.
-     - testmode bench at every corner: count_off is 3 at every corner (own row count_off_min), and
-       the third disabled ring-back clears VTH by 3.95 mV at ss_cold and 4.7 to 5.5 mV elsewhere
-       (margin_off_mv); cmp_block holds the offset sigma (own row cmp_offset_sigma). The 8-phase
+     - testmode bench at every corner: count_off is 3 at tt, ss_hot and ff_hot and 2 at ss_cold
+       (own row count_off_min, pending), where the third disabled ring-back clears VTH by only
+       3.7 mV (margin_off_mv, CI run, extracted dr_od and dr_bias); cmp_offset holds the offset
+       sigma (own row cmp_offset_sigma). The 8-phase
        sweep is not run yet.
    * - R10
      - The VBP filter holds the damper's zero at the pre-step rail, 13.2 mV above the settled rail,
@@ -176,8 +177,8 @@ findings below are the repairs that followed, with the run that covers each.
      - serious
      - 110 ns of quiet rail before each START, the step's full scale held within 2%, the comparator's
        offset brought under 1 mV, and margins printed.
-     - testmode bench at every corner (ring_count and the project's count rows); step_block and
-       cmp_block rows.
+     - testmode bench at every corner (ring_count and the project's count rows); step_block,
+       cmp_block and cmp_offset rows.
    * - C3
      - The undershoot damper's idle is open loop, so iq_mc reads 2.67 mA at one sample.
      - serious
@@ -239,7 +240,7 @@ Review of the plan after the first circuit
        held off winds up.
      - serious
      - Two speeds: fast only in the enable pulse with the source device live, then well under 1 MHz.
-     - ud_block; wake sweep prints the UD's idle 200 ns after each step; iq_mc.
+     - ud_block; the wake sweep and the wake bench print the UD's idle 200 ns after each step; iq_mc.
    * - P6
      - M2 near 0.7 uA against 150 to 200 fF on node A puts the idle pole near 20 MHz.
      - moderate

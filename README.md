@@ -79,13 +79,14 @@ signoff/pending):
 | UD source current at -40 mV | at least 2 mA | 1.40 mA | 1.72 mA | 1.10 mA | 1.04 mA | ud_block | not met |
 | UD idle after the wake | 30 to 450 uA | 66 uA | 83 uA | 138 uA | 137 uA | ud_block | met |
 | Step generator full scale | 18.375 to 19.125 mA | 18.93 mA | 18.47 mA | 18.70 mA | 19.07 mA | step_block | met |
-| Comparator offset sigma, 20 samples | at most 1 mV | 1.28 mV | | | | cmp_block | not met |
+| Comparator offset sigma, 20 samples | at most 1 mV | 1.28 mV | | | | cmp_offset | not met |
 | Comparator decision at 5 mV | at most 0.8 ns | 0.52 ns | 0.74 ns | 0.77 ns | 0.41 ns | cmp_block | met |
 | Count with EN low, code 15 | at least 3 | 3 | 2 | 3 | 3 | testmode | not met |
 | Count with EN high, code 15 | at most 1 | 0 | 1 | 1 | 1 | testmode | met |
 | I1q of the drawn bias alone (dr_bias.toml) | 150 to 200 uA | 152.5 uA | | 177.2 uA | 141.6 uA | bias_block | not met |
 
-The wake sweep row is run at tt and ss_cold with the step 0, 10, 20, 30 and 40 ns after EN; only
+The wake sweep rows are run at tt and ss_cold with the step 0, 10, 20 and 30 ns after EN in the
+wake sweep, and 40 ns after EN in the wake bench's own run; only
 the step at EN itself leaves the rail worse, by its dip. Of the ten sequencing rows, four pass at every corner:
 VDDIO's current with VDDIO absent, EN low or high, and the powered rail's current with EN high. The
 current from VDD with VDDIO absent and EN low fails at every corner, the three that hold a current
