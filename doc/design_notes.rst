@@ -486,7 +486,9 @@ Benches
   2.74 against 2.61 and 2.26 against 2.13 mV) and the sigma the same (1.28 mV, tt, 20 samples). A
   50 ps step limit in cmp_offset read 0.6 to 0.9 mV off, so it keeps 10 ps. The wake sweep's last
   delay, 40 ns, is the wake bench's own run, so it is read there (row wake_sweep_better_40) and the
-  sweep runs four delays. The drawn blocks' configurations now run beside the macro's.
+  sweep runs four delays. The drawn blocks' configurations now run beside the macro's. CI on a
+  clean clone of a471517 then took 1354 s (22.6 minutes) on 8 cores, the spec check 1283 s, with
+  every figure as before and each testmode run 16.5 to 18 minutes.
 * **Stopping the tester clock rings the rail.** Two clocked comparators cost three quarters of a
   testmode run (a 250 ns deck at tt: 15,600 timepoints and 290 s with CLK running, 5,100 and 67 s
   with CLK held low, and the same with only the sequencer's clock held). A tester program that
