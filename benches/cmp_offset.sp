@@ -2,7 +2,7 @@ comparator offset bench
 
 * SUPPLIES
 * The rail, which is also the compared input, ramps at 80 uV/ns across the offset against a
-* settled threshold, from 20 ns once the threshold's filter has settled.
+* settled threshold, from 30 ns once the threshold's filter has settled.
 Vrail rail 0 pwl(0 {vdd-6m} 30n {vdd-6m} 180n {vdd+6m})
 Vlogic logic 0 {vdd}
 
