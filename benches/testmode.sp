@@ -64,7 +64,7 @@ Rstep1 step1_out step1 500
 Rstep0 step0_out step0 500
 
 .options klu
-.tran 20p 782n 0 50p
+.tran 20p 782n 0 100p
 .control
 save v(rail) v(sense) v(vth) v(step3) i(Vboard) v(count3) v(count2) v(count1) v(count0) v(done)
 run

@@ -14,7 +14,7 @@ xio_on io_on vddio_on 0 bench_rail cdecap=100p
 xio_off io_off vddio_off 0 bench_rail cdecap=100p
 
 * ENABLE, THEN THE STEP AT 50 NS
-* delay_ns is 40 for the wake row and is swept from 0 to 40 for the wake sweep.
+* delay_ns is 40 for the wake row, which is also the wake sweep's 40 ns case.
 .param delay_ns=40
 .param delay={delay_ns}
 .param en_at={50n - delay * 1n}

@@ -28,12 +28,47 @@ def compare(waves):
     return start, enabled, disabled
 
 
+def sweep(waves):
+    """The enabled copies rail_dN, each against the one disabled copy: the worse of the two peaks."""
+    for name in ("time", "rail_off", "lane"):
+        if name not in waves:
+            raise MeasureError(f"the waves have no column {name}")
+    delays = sorted(int(name[len("rail_d"):]) for name in waves
+                    if name.startswith("rail_d") and name[len("rail_d"):].isdigit())
+    if not delays:
+        raise MeasureError("the waves have no enabled copy rail_dN")
+    time = waves["time"]
+    start = step_start(time, waves["lane"])
+    disabled = step_figures(time, waves["rail_off"], start)
+    figures = {}
+    for delay in delays:
+        enabled = step_figures(time, waves[f"rail_d{delay}"], start)
+        better = min(disabled.positive - enabled.positive, disabled.negative - enabled.negative)
+        figures[f"better_d{delay}_mv"] = better * 1e3
+        figures[f"pos_cut_d{delay}_pct"] = cut_pct(enabled.positive, disabled.positive)
+    worst = min(delays, key=lambda delay: figures[f"better_d{delay}_mv"])
+    figures["better_mv"] = figures[f"better_d{worst}_mv"]
+    figures["worst_delay_ns"] = float(worst)
+    return start, figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["step", "wake"])
+    parser.add_argument("bench", choices=["step", "wake", "wake_sweep"])
     parser.add_argument("--waves", default=None, help="wrdata file (default: the run folder's)")
     args = parser.parse_args(argv)
     path = args.waves or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}_waves.txt")
+
+    if args.bench == "wake_sweep":
+        try:
+            start, figures = sweep(read_waves(path))
+        except MeasureError as error:
+            print(f"{args.bench}: {error}", file=sys.stderr)
+            return 1
+        for name, value in figures.items():
+            print(f"{name} = {value:.3f}")
+        print(f"step_at_ns = {start * 1e9:.3f}")
+        return 0
 
     try:
         start, enabled, disabled = compare(read_waves(path))

@@ -486,7 +486,26 @@ Benches
   2.74 against 2.61 and 2.26 against 2.13 mV) and the sigma the same (1.28 mV, tt, 20 samples). A
   50 ps step limit in cmp_offset read 0.6 to 0.9 mV off, so it keeps 10 ps. The wake sweep's last
   delay, 40 ns, is the wake bench's own run, so it is read there (row wake_sweep_better_40) and the
-  sweep runs four delays. The drawn blocks' configurations now run beside the macro's. CI on a
+  sweep runs four delays. The drawn blocks' configurations now run beside the macro's.
+* **Same tree, 22.6 and 31.7 minutes.** Two clean-clone CI runs of the same circuits and benches
+  (a471517 and ffe8d6c, which differ in comments only) took 1354 s and 1900 s, with each testmode
+  run 16.5 to 18 minutes in the first and 23.5 to 24.5 in the second. The machine's speed varies
+  that much, so the total needs a margin well under 30 minutes. The wake sweep's disabled copy
+  does not depend on the delay, so the sweep is now one run a corner with four enabled copies
+  against one disabled copy. Its figures match the eight separate runs within 0.04 mV (better_mv
+  at tt: -2.580, 3.238, 8.467 and 8.718 mV at 0, 10, 20 and 30 ns, against -2.581, 3.216, 8.503
+  and 8.682), and its two runs took 560 s each beside four testmode runs, against 1,700 to 2,000 s
+  for the eight. The testmode bench now has a 100 ps step limit: a 250 ns deck at tt took 14,464
+  timepoints and 54,235 iterations against 15,627 and 57,759 at 50 ps, and the four corners gave
+  the same counts with margin_off_mv 5.148, 3.684, 4.187 and 5.041 mV at tt, ss_cold, ss_hot and
+  ff_hot against 5.143, 3.685, 4.199 and 5.017 mV.
+* **A looser charge tolerance moves the count.** The latch nodes of the comparators hold
+  femtocoulombs, so their truncation error sets the step through most of a testmode run. With
+  chgtol = 1e-13 a 250 ns deck took 8,187 timepoints against 15,627, but the Icarus co-simulation
+  then met rejected steps after it had moved on ("time reversal in Icarus Shim VPI", 9 to 30 a
+  run), which voids a run. 5e-14 still gave 15 to 22 of them at ss_cold and ss_hot, and 3e-14 gave
+  none but turned ss_hot's count_drop from 2 to 1, so a decision near VTH depends on it. The
+  default stays. CI on a
   clean clone of a471517 then took 1354 s (22.6 minutes) on 8 cores, the spec check 1283 s, with
   every figure as before and each testmode run 16.5 to 18 minutes.
 * **Stopping the tester clock rings the rail.** Two clocked comparators cost three quarters of a

@@ -76,7 +76,8 @@ run exists yet.
      - Pre-charge through a fraction of the filter's resistance, never a short; READY; START waits
        for READY.
      - wake bench at 40 ns (row wake_cut); the wake sweep, the step 0 to 30 ns after EN at tt and
-       ss_cold, holds the project's row wake_sweep_better, and the wake bench's own run at 40 ns the
+       ss_cold in one run of four enabled copies and one disabled copy, holds the project's row
+       wake_sweep_better, and the wake bench's own run at 40 ns the
        row wake_sweep_better_40 (the enabled rail no worse than disabled on either peak).
    * - R9
      - Sampling every 2 ns makes the undamped count 2 at some step phases, and a VTH referred to the

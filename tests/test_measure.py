@@ -130,3 +130,38 @@ def test_wake_better_takes_the_worse_peak_in_both_orders(tmp_path, rlc, capsys):
     assert wake_better_mv(tmp_path, capsys, harder, rail, lane) == pytest.approx(-9.3, abs=0.5)
     # swapping the copies turns the sign
     assert wake_better_mv(tmp_path, capsys, rail, harder, lane) == pytest.approx(7.7, abs=0.5)
+
+
+def sweep_figures(tmp_path, capsys, copies, disabled, lane):
+    names = " ".join(f"rail_d{delay}" for delay in copies)
+    rows = zip(lane[0], disabled, *copies.values(), lane[1])
+    write_waves(tmp_path / "sweep_waves.txt", rows, header=f"time rail_off {names} lane")
+    assert main(["wake_sweep", "--waves", str(tmp_path / "sweep_waves.txt")]) == 0
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_wake_sweep_takes_the_worst_delay_in_both_orders(tmp_path, rlc, capsys):
+    time, rail = rlc
+    settled = 1.8 - RESISTANCE * LANE
+    excursion = rail - settled
+    lane = (time, lane_current(time))
+    damped = settled + 0.5 * excursion
+    harder = settled + 1.1 * excursion
+    # the copy that rings harder than disabled is the worst, whichever delay it sits at
+    first = sweep_figures(tmp_path, capsys, {0: harder, 10: damped}, rail, lane)
+    assert first["better_mv"] == pytest.approx(-9.3, abs=0.5)
+    assert first["worst_delay_ns"] == 0
+    assert first["better_d10_mv"] == pytest.approx(38.5, abs=1.5)
+    second = sweep_figures(tmp_path, capsys, {0: damped, 10: harder}, rail, lane)
+    assert second["better_mv"] == pytest.approx(-9.3, abs=0.5)
+    assert second["worst_delay_ns"] == 10
+    assert second["pos_cut_d0_pct"] == pytest.approx(50.0, abs=0.5)
+
+
+def test_wake_sweep_without_an_enabled_copy_fails(tmp_path, rlc):
+    time, rail = rlc
+    rows = zip(time, rail, lane_current(time))
+    write_waves(tmp_path / "sweep_waves.txt", rows, header="time rail_off lane")
+    assert main(["wake_sweep", "--waves", str(tmp_path / "sweep_waves.txt")]) == 1
+    assert main(["wake_sweep", "--waves", str(tmp_path / "absent.txt")]) == 1

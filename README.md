@@ -86,7 +86,8 @@ signoff/pending):
 | I1q of the drawn bias alone (dr_bias.toml) | 150 to 200 uA | 152.5 uA | | 177.2 uA | 141.6 uA | bias_block | not met |
 
 The wake sweep rows are run at tt and ss_cold with the step 0, 10, 20 and 30 ns after EN in the
-wake sweep, and 40 ns after EN in the wake bench's own run; only
+wake sweep (four enabled copies against one disabled copy in one run), and 40 ns after EN in the
+wake bench's own run; only
 the step at EN itself leaves the rail worse, by its dip. Of the ten sequencing rows, four pass at every corner:
 VDDIO's current with VDDIO absent, EN low or high, and the powered rail's current with EN high. The
 current from VDD with VDDIO absent and EN low fails at every corner, the three that hold a current
