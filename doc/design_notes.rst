@@ -498,7 +498,12 @@ Benches
   for the eight. The testmode bench now has a 100 ps step limit: a 250 ns deck at tt took 14,464
   timepoints and 54,235 iterations against 15,627 and 57,759 at 50 ps, and the four corners gave
   the same counts with margin_off_mv 5.148, 3.684, 4.187 and 5.041 mV at tt, ss_cold, ss_hot and
-  ff_hot against 5.143, 3.685, 4.199 and 5.017 mV.
+  ff_hot against 5.143, 3.685, 4.199 and 5.017 mV. CI on a clean clone of 7896da2 then took 1761 s
+  (29.4 minutes), with 11,700 s of simulation and each testmode run 19 to 20.5 minutes. signoff
+  starts the runs of the locked rows first, then the mismatch samples, then the project's own rows
+  in their order, so the wake sweep's ss_cold run started at 1127 s and ended the spec check at
+  1666 s, about 200 s after every other run. Its row first among the project's own would start it
+  near 660 s; that order is not yet run.
 * **A looser charge tolerance moves the count.** The latch nodes of the comparators hold
   femtocoulombs, so their truncation error sets the step through most of a testmode run. With
   chgtol = 1e-13 a 250 ns deck took 8,187 timepoints against 15,627, but the Icarus co-simulation
