@@ -502,20 +502,19 @@ Benches
   (29.4 minutes), with 11,700 s of simulation and each testmode run 19 to 20.5 minutes. signoff
   starts the runs of the locked rows first, then the mismatch samples, then the project's own rows
   in their order, so the wake sweep's ss_cold run started at 1127 s and ended the spec check at
-  1666 s, about 200 s after every other run. Its row first among the project's own would start it
-  near 660 s; that order is not yet run.
+  1666 s, about 200 s after every other run. Its rows now come first among the project's own, so
+  it starts right after the locked rows' runs.
 * **A looser charge tolerance moves the count.** The latch nodes of the comparators hold
   femtocoulombs, so their truncation error sets the step through most of a testmode run. With
   chgtol = 1e-13 a 250 ns deck took 8,187 timepoints against 15,627, but the Icarus co-simulation
   then met rejected steps after it had moved on ("time reversal in Icarus Shim VPI", 9 to 30 a
   run), which voids a run. 5e-14 still gave 15 to 22 of them at ss_cold and ss_hot, and 3e-14 gave
   none but turned ss_hot's count_drop from 2 to 1, so a decision near VTH depends on it. The
-  default stays. CI on a
-  clean clone of a471517 then took 1354 s (22.6 minutes) on 8 cores, the spec check 1283 s, with
-  every figure as before and each testmode run 16.5 to 18 minutes.
+  default stays.
 * **Stopping the tester clock rings the rail.** Two clocked comparators cost three quarters of a
   testmode run (a 250 ns deck at tt: 15,600 timepoints and 290 s with CLK running, 5,100 and 67 s
-  with CLK held low, and the same with only the sequencer's clock held). A tester program that
+  with CLK held low, and 15,800 and 269 s with only the sequencer's clock held, so the cost is the
+  comparators and not the co-simulation). A tester program that
   stopped CLK while the sequencer waits cut a run from about 20 to 15 minutes, but the comparators'
   clock current then starts and stops as a step on the rail. Restarting the clock 3.5 ns before
   VTH was held set VTH 1.0 mV low (tt), and a restart 10 ns before a START raised the quiet rail
