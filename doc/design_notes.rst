@@ -503,7 +503,9 @@ Benches
   starts the runs of the locked rows first, then the mismatch samples, then the project's own rows
   in their order, so the wake sweep's ss_cold run started at 1127 s and ended the spec check at
   1666 s, about 200 s after every other run. Its rows now come first among the project's own, so
-  it starts right after the locked rows' runs.
+  it starts right after the locked rows' runs and their samples. In CI on a clean clone of 406a6d9
+  its runs started at 870 and 908 s and ended at 1459 and 1501 s, against 1586 s for the spec
+  check; that run took 1685 s (28.1 minutes), with each testmode run 21 to 22 minutes.
 * **A looser charge tolerance moves the count.** The latch nodes of the comparators hold
   femtocoulombs, so their truncation error sets the step through most of a testmode run. With
   chgtol = 1e-13 a 250 ns deck took 8,187 timepoints against 15,627, but the Icarus co-simulation

@@ -87,7 +87,7 @@ run exists yet.
        rail settled with the step on; offset sigma at most 1 mV.
      - testmode bench at every corner: count_off is 3 at tt, ss_hot and ff_hot and 2 at ss_cold
        (own row count_off_min, pending), where the third disabled ring-back clears VTH by only
-       3.7 mV (margin_off_mv, CI run, extracted dr_od and dr_bias); cmp_offset holds the offset
+       3.7 mV (margin_off_mv, CI run of 406a6d9, extracted dr_od and dr_bias); cmp_offset holds the offset
        sigma (own row cmp_offset_sigma). The 8-phase
        sweep is not run yet.
    * - R10

@@ -36,8 +36,8 @@ that the damper works.
 The figures below are from one `signoff run` of signoff/dipless_rail.toml in which dr_od and
 dr_bias are their drawn layouts, extracted (capacitance only), and dr_ud, dr_step and dr_cmp are
 schematics with estimated wire loads. The mismatch rows are 20 fixed-seed samples at tt. The
-run is CI's on a clean clone of 7896da2 (`.ci/run`, 29.4 minutes on 8 cores with an empty HOME,
-each testmode run 19 to 20.5 minutes).
+run is CI's on a clean clone of 406a6d9 (`.ci/run`, 28.1 minutes on 8 cores with an empty HOME,
+each testmode run 21 to 22 minutes).
 
 | Corner | Process | VDD | VDDIO | Temperature | Passives |
 |---|---|---|---|---|---|
