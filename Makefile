@@ -32,9 +32,11 @@ lint:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# MAIN JOB: the wake step at one corner, enabled against disabled
-step: cosim
-	signoff sim signoff/dipless_rail.toml step --corner $(CORNER) --samples 0
+# MAIN JOB: the wake step at one corner, enabled against disabled, and its picture
+step: cosim layout
+	signoff sim signoff/dipless_rail.toml step --corner $(CORNER) --samples 0 --out build/step/$(CORNER)
+	$(PYTHON) doc/plot_step.py $(CORNER)=build/step/$(CORNER)/spec/step/$(CORNER)/step_waves.txt \
+	  -o build/step/step_$(CORNER).png
 
 # SIGN-OFF: every configuration, whole; the pending list is printed whatever the verdict
 # The configurations run side by side, because the drawn blocks' own checks are short and would

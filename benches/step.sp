@@ -22,9 +22,11 @@ xoff rail_off vddio_off 0 en_off bench_macro
 * LANE STEP
 * 20 mA in 1 ns at 20 ns. The record runs 120 ns past the step, five decay times of the undamped
 * tank, and a copy of the lane current goes into the record so the measurement finds the step itself.
-Ilane_on rail_on 0 pwl(0 0 20n 0 21n 20m)
-Ilane_off rail_off 0 pwl(0 0 20n 0 21n 20m)
-Vlane_copy lane_copy 0 pwl(0 0 20n 0 21n 20m)
+* The step-size check outside CI sets istep with signoff sim --at.
+.param istep=20m
+Ilane_on rail_on 0 pwl(0 0 20n 0 21n {istep})
+Ilane_off rail_off 0 pwl(0 0 20n 0 21n {istep})
+Vlane_copy lane_copy 0 pwl(0 0 20n 0 21n {istep})
 
 .options klu
 .tran 20p 140n 0 100p
@@ -34,9 +36,10 @@ run
 let lane = v(lane_copy)
 let rail_on = v(rail_on)
 let rail_off = v(rail_off)
+let asense = v(xon.xmacro.asense)
 set wr_vecnames
 set wr_singlescale
-wrdata step_waves.txt rail_on rail_off lane
+wrdata step_waves.txt rail_on rail_off lane asense
 
 * NODE A AND VBN DURING THE RING
 meas tran a_idle avg v(xon.xmacro.asense) from=10n to=19n
