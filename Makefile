@@ -4,7 +4,7 @@ CORNER ?= tt
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout lint unit step signoff test crossings clean
+.PHONY: all cosim layout lint unit step signoff test crossings phase clean
 .DELETE_ON_ERROR:
 
 all: cosim
@@ -70,6 +70,19 @@ build/crossings/%.log: cosim
 	mkdir -p $(@D)
 	-signoff sim signoff/crossings/crossings.toml $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) \
 	  --samples 0 --out build/crossings/$* > $@ 2>&1
+
+# LAUNCH PHASE: the test mode at tt with the step delayed by eight phases of the 2 ns clock;
+# outside CI, about 20 minutes a run (make -j4 phase)
+PHASES := 0 0.25 0.5 0.75 1 1.25 1.5 1.75
+PHASE_RUNS := $(foreach phase,$(PHASES),build/phase/$(phase).log)
+
+phase: $(PHASE_RUNS)
+	@for phase in $(PHASES); do echo "launch $$phase ns: $$(grep '^testmode' build/phase/$$phase.log || tail -1 build/phase/$$phase.log)"; done
+
+build/phase/%.log: cosim layout
+	mkdir -p $(@D)
+	-signoff sim signoff/dipless_rail.toml testmode --corner tt --samples 0 \
+	  --at launch_phase=$*n --out build/phase/$* > $@ 2>&1
 
 clean:
 	rm -rf build

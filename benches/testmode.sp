@@ -51,7 +51,10 @@ xload1 cmp1 0 0 rail rail cmp1_buffered sky130_fd_sc_hd__buf_2
 * SEQUENCER
 .model to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)
 .model to_pin dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/dr_seq_cosim.vvp"] delay=20p
+* The launch-phase sweep outside CI delays the sequencer's outputs, and so the step, against CLK.
+.param launch_phase=0
+.param output_delay={launch_phase}
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/dr_seq_cosim.vvp"] delay={20p + output_delay}
 Ain [clk rst_n test start ready_buffered code3 code2 code1 code0 cmp0_buffered cmp1_buffered]
 + [dclk drst_n dtest dstart dready dcode3 dcode2 dcode1 dcode0 dcmp0 dcmp1] to_logic
 Aseq [dclk drst_n dtest dstart dready dcode3 dcode2 dcode1 dcode0 dcmp0 dcmp1]

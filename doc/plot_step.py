@@ -56,7 +56,7 @@ def main(argv=None):
         return 1
     axes[0][0].legend(fontsize=7, loc="upper right")
     figure.tight_layout()
-    figure.savefig(args.output, dpi=110)
+    figure.savefig(args.output, dpi=90)
     print(f"wrote {args.output}")
     return 0
 
