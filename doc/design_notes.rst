@@ -569,42 +569,62 @@ Stability and start-up
 Crossings
 ---------
 
-`make crossings` runs each block's shortest bench at four corners that the signed-off ones miss:
-ss at 0 C with VDD 1.98 V and VDDIO 3.0 V, ff at 100 C with VDD 1.62 V and VDDIO 3.6 V, and the
-passives crossed against the transistors (ss with low resistors and capacitors at 100 C and 1.62 V,
-ff with high ones at 0 C and 1.98 V). The figures below are from od_block and stab on the
-schematic, before the x4 enable inverters and the undershoot damper's servo were merged. The
-undershoot damper, step generator and comparator benches were not run at the crossings.
+`make -j4 crossings` runs each block's shortest bench at four corners that the signed-off ones
+miss: ss at 0 C with VDD 1.98 V and VDDIO 3.0 V, ff at 100 C with VDD 1.62 V and VDDIO 3.6 V, and
+the passives crossed against the transistors (ss with low resistors and capacitors at 100 C and
+1.62 V, ff with high ones at 0 C and 1.98 V). The table is from one run of all twenty on the tree
+of 25252d3, with every block as its schematic (signoff/crossings/crossings.toml has no layouts).
 
 .. list-table::
    :header-rows: 1
 
-   * - Crossing
-     - od_shunt_40mv
-     - I1q
-     - OD margin, idle / peak
-     - Servo margin
-   * - ss, 0 C, 1.98 V, 3.0 V
-     - 12.68 mA
-     - 173.9 uA
-     - 62.1 / 58.0 deg
-     - 72.3 deg
-   * - ff, 100 C, 1.62 V, 3.6 V
-     - 7.91 mA
-     - 153.3 uA
-     - 95.0 / 64.7 deg
-     - 77.8 deg
-   * - ss, passives low
+   * - Figure (bench)
+     - ss, 0 C, 1.98 V
+     - ff, 100 C, 1.62 V
+     - ss, passives low
+     - ff, passives high
+   * - OD shunt at +40 mV (od_block), at least 8 mA
+     - 12.67 mA
+     - 7.89 mA
      - 8.15 mA
-     - 134.8 uA
-     - 89.3 / 59.8 deg
-     - 77.4 deg
-   * - ff, passives high
-     - 13.24 mA
+     - 13.22 mA
+   * - I1q (od_block), 150 to 200 uA
+     - 174.5 uA
+     - 153.3 uA
+     - 134.9 uA
      - 180.7 uA
-     - 68.1 / 63.3 deg
-     - 72.6 deg
+   * - UD source at -40 mV (ud_block), at least 2 mA
+     - 2.04 mA
+     - 1.31 mA
+     - 1.28 mA
+     - 1.96 mA
+   * - UD idle (ud_block), 30 to 450 uA
+     - 90 uA
+     - 276 uA
+     - 258 uA
+     - 93 uA
+   * - Step full scale (step_block), 18.375 to 19.125 mA
+     - 19.11 mA
+     - 18.71 mA
+     - 18.70 mA
+     - 19.05 mA
+   * - Step rise / fall (step_block), 0.5 to 1.5 ns
+     - 0.54 / 0.53 ns
+     - 0.66 / 0.95 ns
+     - 0.67 / 0.99 ns
+     - 0.53 / 0.51 ns
+   * - Comparator decision at 5 mV (cmp_block), at most 0.8 ns
+     - 0.50 ns
+     - 0.56 ns
+     - 0.77 ns
+     - 0.37 ns
+   * - OD / UD / servo margin (stab), at least 45 deg
+     - 59.1 / 180 / 71.9
+     - 65.8 / 180 / 77.4
+     - 60.9 / 180 / 77.0
+     - 64.4 / 180 / 72.2
 
-The shunt current at ff, 100 C and 1.62 V misses the 8 mA budget by 0.09 mA. It is listed on the
-pending list as a crossing miss.
-
+Every block works at every crossing. Three figures miss their budget: the shunt current at ff,
+100 C and 1.62 V (7.89 mA, as the ss_hot corner does on the extracted core), I1q with the passives
+low at ss (134.9 uA, as bias_i1q does at ff_hot), and the undershoot damper's source current at
+three crossings, as at the signed-off corners. They are listed on signoff/pending under crossings.
