@@ -88,14 +88,16 @@ run exists yet.
      - testmode bench at every corner: count_off is 3 at tt, ss_hot and ff_hot and 2 at ss_cold
        (own row count_off_min, pending), where the third disabled ring-back clears VTH by only
        3.7 mV (margin_off_mv, CI run of 406a6d9, extracted dr_od and dr_bias); cmp_offset holds the offset
-       sigma (own row cmp_offset_sigma). The 8-phase
-       sweep is not run yet.
+       sigma (own row cmp_offset_sigma). `make -j4 phase` delays the step by 0 to 1.75 ns in
+       eight phases at tt: count_on 0 and count_off 3 at every phase, with the third disabled
+       ring-back 4.9 to 5.5 mV above VTH (extracted dr_od and dr_bias, tree of 25252d3).
    * - R10
      - The VBP filter holds the damper's zero at the pre-step rail, 13.2 mV above the settled rail,
        so a 150 mS shunt cuts the ring-back by 31%, not 40%.
      - moderate
      - Budgets are computed with the pre-step zero.
-     - model_peak, not built yet.
+     - The model's zero is a slow state of the rail, as the VBP filter holds it; model bench,
+       row model_peak at every corner.
    * - R11
      - Node A's idle pole, gm2/C_A, can sit near 100 MHz at ss_hot, leaving about 44 degrees of
        loop margin.
@@ -111,7 +113,8 @@ run exists yet.
      - The sequencer was timed only at ss_100C_1v60, but ss_n40C_1v60 is slower.
      - moderate
      - Setup is timed at ss_n40C_1v60 too.
-     - flow, not built yet.
+     - flow bench (flow/run.sh): the cold Liberty is the worse, -0.79 ns against -0.69 ns at
+       ss_100C_1v60 (row seq_setup, pending).
    * - S1
      - No bench holds the extracted peak cut. A schematic at 33% can fall to 28% once wiring loads
        node A, and every row still passes.
@@ -129,8 +132,9 @@ run exists yet.
        the falling edge, CMP1 on the rising edge), which leaves half a period less the decision time
        for setup and a whole period for hold.
      - rtl/dr_seq.sv; testmode bench (its logic has no delays, so it does not show the margin);
-       the flow's input delays from dr_cmp's decision times (0.41 to 0.77 ns at 5 mV overdrive,
-       cmp_block bench) are not built yet.
+       the flow's input delays are dr_cmp's decision times (0.41 to 0.77 ns at 5 mV overdrive,
+       cmp_block bench), and with them the captures miss setup by 0.29 to 0.47 ns at the slow
+       Liberty corners (flow bench, see Q4).
    * - S3
      - The tester sees only the board side of the 0.66 ohm, 12.4 mV above the die rail with the
        step on, so VTH lands 37 mV above the settled rail and a good die counts a drop of 1.
@@ -249,3 +253,180 @@ Review of the plan after the first circuit
        resistive, and keeps 72 to 87 degrees at idle and 60 to 63 degrees at the peak point on the
        schematic, and 55 to 57 degrees at the peak point with the core extracted.
      - stab bench at every corner (od_loop_pm, ud_loop_pm, bias_loop_pm).
+
+Review of the drawn core
+------------------------
+
+The tree with dr_od and dr_bias drawn was run as a new user would: a clean clone's CI, step runs
+at ss_cold and ff_hot with node A plotted, a power-up run with EN tied to VDD, held-out cases on
+the extracted core, and readings of the layout, the sequencer and the repository. The repairs of
+the D, L, Q and N findings belong to the rework of power-up and test mode and to the redrawn core;
+until then each stands with the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Both rails ramped from 0 with EN tied to VDD: the macro settles with node A at 1.52 to
+       1.61 V and 21 to 29 mA in the shunt, because the wake sequence runs only on an EN edge.
+     - serious
+     - Planned: a power-on condition in the enable path and a servo with no second stable state.
+     - sequencing bench, row seq_nocore_up (31 to 41 mA, pending); the power-up bench is not built
+       yet. The noise deck refuses an operating point with node A in that state.
+   * - D2
+     - Test mode at ss_cold counts only the leading ring, with 3.7 mV of margin, so the drop is 1.
+     - serious
+     - Planned: the sequencer fires the step as a pulse inside the window, so the release's ring is
+       counted too.
+     - testmode at every corner (ring_count, count_off_min, pending).
+   * - D3
+     - ud_loop_pm prints 180 from the idle point alone.
+     - serious
+     - Planned: the peak-current point of the undershoot loop, once its filter and servo sit in a
+       block apart.
+     - stab bench; the row still reads the idle point only.
+   * - D4
+     - Node A falls 420 to 580 mV under its idle in the leading dip and peaks after the first
+       ring-back, which is cut 33% at ff_hot.
+     - serious
+     - Planned: a floor as shallow as node A's gain allows, budgeted with the drawn capacitance.
+     - step at every corner prints a_floor_mv (-420 to -580 mV, extracted).
+   * - D5
+     - wake_cut is 26.9% at ss_cold on the extracted core.
+     - moderate
+     - Planned with the redrawn bias.
+     - wake at ss_cold (row wake_cut, pending).
+   * - D6
+     - One macro copy is about 800 kit devices, 382 of them repeated units, so CI costs about
+       13,500 s of simulation.
+     - moderate
+     - Planned: arrays of identical units as one kit instance with m and mult.
+     - CI's time on a clean clone.
+   * - D7
+     - Peak cut under mismatch at ff_hot: 3 of 10 samples under 30%, which the locked mismatch row
+       at tt cannot see.
+     - serious
+     - Planned with D4's floor.
+     - Not run in this tree; a 20-sample step run at ff_hot outside CI is planned.
+   * - L1
+     - M2 is a one-finger island whose stress terms give it 28.5 mV more threshold than an average
+       M1 finger, which no extracted run sees.
+     - serious
+     - Planned: M2 inside a shunt strip, and sa and sb in the netlist.
+     - Not built yet.
+   * - L2
+     - XMREF, XMP4R and XMS1 are drawn unlike what they copy, about 28% on I1q.
+     - serious
+     - Planned: replicas drawn with their copies' geometry.
+     - bias_i1q in dr_bias.toml (141.6 uA at ff_hot, pending).
+   * - L3
+     - In the stuck state of D1 each shunt drain contact's via1 carries 0.62 mA against 0.29 mA.
+     - serious
+     - Planned: D1 first, then two vias a contact and upper-metal rails.
+     - Not built yet.
+   * - L4
+     - VBN and AF run beside the enable nets unshielded, so each wake edge couples onto them.
+     - serious
+     - Planned: bias lines routed apart with VSS shields.
+     - wake and wake_disturb (pending).
+   * - L5
+     - Guard rings strapped on one side only, and no n-well ring between the shunt and the sense
+       rows.
+     - moderate
+     - Planned.
+     - Not built yet.
+   * - Q1
+     - START while READY or TEST is low launches nothing and leaves DONE and COUNT from the last
+       window.
+     - serious
+     - Planned: a rising START clears DONE and waits for TEST and READY.
+     - seq bench, cases no_test_stale_result and no_ready_stale_result (listed misses, row
+       seq_bench pending).
+   * - Q2
+     - The step lasts as long as START, so a short START returns a count of a rail that never rang.
+     - serious
+     - Planned: the sequencer owns the step's length.
+     - Not a case of the seq bench yet.
+   * - Q3
+     - A reset with START held re-fires the step; TEST or EN falling mid-window still returns DONE.
+     - serious
+     - Planned: START's synchroniser and edge register reset to 1; a window whose TEST or READY
+       falls ends without DONE.
+     - seq bench, case reset_with_start_held (listed miss); the mid-window fall is not a case yet.
+   * - Q4
+     - At ss_hot the falling decision and the capture flop's setup exceed the half period.
+     - serious
+     - Planned: capture later by a measured delay.
+     - flow bench: the comparator captures miss setup by 0.29 to 0.47 ns at the slow Liberty
+       corners with the 0.77 ns decision (row seq_setup, pending).
+   * - N1
+     - `make step` did not build the layouts that it simulates.
+     - moderate
+     - `make step` now depends on `make layout`, and draws its run under build/step.
+     - Makefile.
+   * - N2
+     - The README gave no set-up.
+     - moderate
+     - The README's set-up section lists the tools, the kit and the packages.
+     - README.
+   * - N3
+     - This table gave figures that the README contradicted.
+     - moderate
+     - Each figure here names its run; superseded figures are updated.
+     - Reading.
+   * - N4
+     - Device comments record design history, and some figures appear twice and disagree.
+     - moderate
+     - Planned with the redrawn core.
+     - Not done yet.
+
+Review of the repair plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P7
+     - A power-on trip above about 1.51 V fires on a lane's dip; one that waits for 1.62 V never
+       trips at the slow corners.
+     - serious
+     - Planned: trip at no more than 1.45 V, 50 mV of hysteresis, 20 ns of filter, the wake about
+       300 ns after the trip, READY cleared only by a trip.
+     - Not built yet.
+   * - P8
+     - With the sequencer owning the step, a 20 pF tester channel on SENSE has no time to settle.
+     - serious
+     - Planned: STEP held after DONE while START stays high; SENSE loaded with 20 pF in the bench.
+     - Not built yet.
+   * - P9
+     - A power-up row of 0.4 to 1.0 mA passes a shunt that never woke.
+     - serious
+     - Planned: node A within 20 mV of a settled copy, each rail printed.
+     - Not built yet.
+   * - P10
+     - Any count of a decaying ring has one peak near VTH, so each count is uncertain by one.
+     - serious
+     - Planned: a drop of at least 3 at every corner, and at least 2 with VTH moved 4 mV at ss_cold.
+     - Not built yet.
+   * - P11
+     - A floor within 150 mV of node A's idle needs 4 to 22 times M2's current.
+     - serious
+     - Planned: the floor's depth from the subthreshold slope.
+     - Not built yet.
+   * - P12
+     - An edge register left at 0 by reset sees a rising START on the first clock.
+     - moderate
+     - Planned: the edge register resets to 1 as well.
+     - seq bench, case reset_with_start_held shows the re-fire.

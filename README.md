@@ -113,10 +113,29 @@ signoff/dr_bias.toml, and the planted missing contact in the shunt array is caug
 layouts are drawn by layout/dr_od.tcl and layout/dr_bias.tcl; doc/dr_od_layout.png and
 doc/dr_bias_layout.png are rendered from the GDS by doc/render_layout.py.
 
+## Set-up
+
+The project runs on a Debian machine that has these in place, as the CI machine does:
+
+| What | Where it is looked for |
+|---|---|
+| the SKY130 kit (sky130A, with libs.tech/combined models and the Magic and KLayout technology) | `$PDK_ROOT` |
+| OpenROAD-flow-scripts with its sky130hd platform | `$FLOW_HOME` |
+| `signoff`, ngspice 45 with XSPICE and /usr/local/lib/ngspice/ivlng.so, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenSTA (`sta`), Magic and KLayout | `PATH` |
+
+The Python packages and make come from Debian, and .ci/run installs them:
+
+    apt-get install make python3-numpy python3-scipy python3-pytest python3-matplotlib python3-venv
+
+.ci/run then makes a virtual environment under build/venv on Debian's python3, so that the
+benches' scripts see those packages, and runs `make test`. It needs no HOME.
+
 ## Running it
 
 The main job is the wake step at the typical corner, an enabled and a disabled macro side by side
-on the bench rail; it prints the cuts and the raw peaks and ring times behind them:
+on the bench rail; it draws dr_od and dr_bias first, prints the cuts and the raw peaks and ring
+times behind them, and plots the rail enabled against disabled with node A beneath in
+build/step/step_tt.png:
 
     make step                 # CORNER=ss_hot for another corner
 
