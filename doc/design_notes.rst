@@ -388,6 +388,58 @@ tank) after the last step release or EN change, and one corner runs 782 ns of si
   5.2 mV of margin at ss_cold. The attempts on it are the quiet tester program, the comparator
   rework and the step generator above; the count at ss_cold stays 2. Open.
 
+Sequencer
+---------
+
+The sequencer's own bench (tb/dr_seq_tb.sv) runs in Icarus against a rail model that rings a set
+number of times above VTH, one ring-back every 8.3 ns, sampled by two comparator models on
+opposite clock edges with the decision delays of cmp_block at 5 mV (0.41 ns at ff_hot, 0.77 ns at
+ss_hot). A comparator model's output is unknown from its deciding edge until the delay has passed,
+so an early capture shows as an unknown COUNT. tb/run_seq.py runs it and the reset test.
+
+* **Every case passed on a broken bench.** A conditional expression on strings fails at run time
+  in vvp: it prints "%load/v error" on stderr, exits 0 and leaves every miss empty. The cases
+  now use if and else, and tb/run_seq.py fails on any text on stderr and checks that the MISS
+  lines add up to the failures figure.
+* **Icarus 12 and strings.** It cannot initialise an array of strings in its declaration, and it
+  does not accept a string task port as inout, so the case names are assigned in an initial block
+  and the misses are collected in one string of the bench.
+* **Relative run folder.** A relative $SIGNOFF_DIR broke the vvp run, which starts inside the run
+  folder. The runner makes the path absolute.
+* **Off-by-one window not seen.** A copy with LAST = WINDOW + LATENCY passes the bench, because
+  the window check accepts DONE 100 to 104 cycles after STEP and every ring ends well inside the
+  window. The planted fault is therefore the counter counting both edges of the stream.
+* **Unknown inputs in reset.** With X on the inputs Icarus takes the else branch of the launch
+  test, so the reset test reads no unknown output on this RTL; a copy with COUNT left out of the
+  reset gives 12 unknown bits.
+* **RST_N is not synchronised.** Its release is harmless at any phase only while START is low.
+  Open, with the sequencer's rework.
+
+The stock OpenROAD flow (flow/) takes dr_seq to a routed block of 64 by 64 um with 232 cells, 34
+of them flops, and times it at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95, one corner a session,
+with the routed netlist's parasitics and a 5% derate.
+
+* **Slow cells at ss.** Synthesis maps against the typical Liberty, where three or four pfets in
+  series cost little, and the first run had -1.6 ns of setup slack at ss_n40C_1v60 (or4_4 1.55 ns
+  in the path, the set flop dfstp_1 1.35 ns from clock to Q). Emptying the adder map and keeping
+  those families and the set flops out took it to -0.79 ns. Synthesis against the cold Liberty
+  (-0.98 ns), a longer list of slow cells (-0.86 ns) and a denser floorplan (-0.96 ns) did not help.
+* **Repair stalls near -0.8 ns.** At 1.60 V the slow Liberty gives the flops 0.6 to 1.0 ns from
+  clock to Q and 0.26 to 0.34 ns of setup, which leaves about 0.8 ns of the 2 ns period for logic.
+  The count enable from active and the cycle compare takes five gates. A registered count enable,
+  a pre-decoded window end, and the comparators captured later by a measured delay are the RTL's
+  remedy. Open (row seq_setup).
+* **Comparator captures.** cmp0's path is the 0.77 ns decision, a 0.19 to 0.22 ns input buffer and
+  the falling-edge flop's 0.35 to 0.44 ns setup against a 1.0 ns half period, -0.47 ns at the cold
+  corner; cmp1 misses by 0.45 ns. The falling-to-rising transfer of cmp0's sample misses by 0.15 ns
+  at the cold corner too. The inverter that makes cmp1's clock (cells/dipless_rail.spice) adds a
+  delay that cmp_block's 0.77 ns does not hold.
+* **Removal on RST_N.** The removal check on the asynchronous reset missed by 0.28 ns at the cold
+  corner. Hold and removal from START, TEST, READY and RST_N are not timed, since these inputs are
+  asynchronous and pass through synchronisers (RST_N excepted, above); their setup bound stays.
+* **STEP loads.** dr_step's STEP inputs load 4.9 fF (STEP0) to 37 fF (STEP3), measured as gate
+  charge at tt; the SDC loads them with that plus 10 fF of wire.
+
 Layout
 ------
 
