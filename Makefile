@@ -4,7 +4,7 @@ CORNER ?= tt
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout lint unit step signoff test crossings phase clean
+.PHONY: all cosim layout lint unit step signoff test crossings sizes phase clean
 .DELETE_ON_ERROR:
 
 all: cosim
@@ -70,6 +70,25 @@ build/crossings/%.log: cosim
 	mkdir -p $(@D)
 	-signoff sim signoff/crossings/crossings.toml $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) \
 	  --samples 0 --out build/crossings/$* > $@ 2>&1
+
+# STEP SIZES: the model's table against the transistor step bench at 5 and 10 mA at each corner;
+# outside CI (make -j4 sizes)
+SIZE_CORNERS := tt ss_cold ss_hot ff_hot
+STEP_SIZES := 5m 10m
+SIZE_RUNS := $(foreach corner,$(SIZE_CORNERS),build/sizes/model_$(corner).log \
+  $(foreach size,$(STEP_SIZES),build/sizes/step_$(size)@$(corner).log))
+
+sizes: $(SIZE_RUNS)
+	$(PYTHON) -m model.sizes build/sizes
+
+build/sizes/model_%.log: cosim layout
+	mkdir -p $(@D)
+	signoff sim signoff/dipless_rail.toml model --corner $* --out build/sizes/model/$* > $@ 2>&1
+
+build/sizes/step_%.log: cosim layout
+	mkdir -p $(@D)
+	signoff sim signoff/dipless_rail.toml step --corner $(word 2,$(subst @, ,$*)) --samples 0 \
+	  --at istep=$(word 1,$(subst @, ,$*)) --out build/sizes/step_$(word 1,$(subst @, ,$*))/$(word 2,$(subst @, ,$*)) > $@ 2>&1
 
 # LAUNCH PHASE: the test mode at tt with the step delayed by eight phases of the 2 ns clock;
 # outside CI, about 20 minutes a run (make -j4 phase)
