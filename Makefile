@@ -72,7 +72,7 @@ build/crossings/%.log: cosim
 	  --samples 0 --out build/crossings/$* > $@ 2>&1
 
 # STEP SIZES: the model's table against the transistor step bench at 5 and 10 mA at each corner;
-# outside CI (make -j4 sizes)
+# outside CI, with failures kept in the logs (make -j4 sizes)
 SIZE_CORNERS := tt ss_cold ss_hot ff_hot
 STEP_SIZES := 5m 10m
 SIZE_RUNS := $(foreach corner,$(SIZE_CORNERS),build/sizes/model_$(corner).log \
@@ -83,11 +83,11 @@ sizes: $(SIZE_RUNS)
 
 build/sizes/model_%.log: cosim layout
 	mkdir -p $(@D)
-	signoff sim signoff/dipless_rail.toml model --corner $* --out build/sizes/model/$* > $@ 2>&1
+	-signoff sim signoff/dipless_rail.toml model --corner $* --out build/sizes/model/$* > $@ 2>&1
 
 build/sizes/step_%.log: cosim layout
 	mkdir -p $(@D)
-	signoff sim signoff/dipless_rail.toml step --corner $(word 2,$(subst @, ,$*)) --samples 0 \
+	-signoff sim signoff/dipless_rail.toml step --corner $(word 2,$(subst @, ,$*)) --samples 0 \
 	  --at istep=$(word 1,$(subst @, ,$*)) --out build/sizes/step_$(word 1,$(subst @, ,$*))/$(word 2,$(subst @, ,$*)) > $@ 2>&1
 
 # LAUNCH PHASE: the test mode at tt with the step delayed by eight phases of the 2 ns clock;

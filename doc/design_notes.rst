@@ -440,6 +440,54 @@ with the routed netlist's parasitics and a 5% derate.
 * **STEP loads.** dr_step's STEP inputs load 4.9 fF (STEP0) to 37 fF (STEP3), measured as gate
   charge at tt; the SDC loads them with that plus 10 fF of wire.
 
+Model
+-----
+
+model/rail.py holds the bench rail and the dampers as eight states: the inductor current, the
+rail, the overshoot damper's zero (VBP's filter), node A, the floor's gate FG, the undershoot
+damper's zero, its bleed gate VBNU and its mirror gate. M1, M4 and the source device follow EKV
+curves, M1 with a mobility term, and M3 and M4 have triode knees. One block run a corner drives
+dr_bias, dr_od and dr_ud from a stiff rail for 435 ns (a +40 mV level, four lane-like rings, the
+93 mV dip of 4 ns, then levels of ±20 to ±100 mV) and reads only pin currents through 0 V sources
+and the port nets asense, vbp and vbnu. The fit writes model_params.json in the run folder and the
+model reads it back before use.
+
+* **Fixed shunt curve too steep.** The plain EKV curve overestimated M1's current by up to 45%
+  with node A above 1.1 V. A mobility term took the curve's error from 5.7 to 1.9% rms.
+* **Dynamics fitted over the whole block run.** After a large level the slow bias stays off for
+  hundreds of ns (node A's baseline 0.15 V up, VBN drifting, the bleed moving), which no state of
+  the model holds, and the peak errors swung from -25 to +33% at tt. The rings come first in the
+  stimulus now and the dynamics are fitted on them alone, which brought every corner within 5%.
+* **Ring stimulus too clean.** Half-sine rings had a narrower dip than a lane step, and ring-backs
+  of 15 to 24 mV sent ss_cold's error to +10% against its real 29 mV ring-back. The rings are now
+  the bench rail's answer to a lane step with ideal one-sided dampers, 10 to 40 mV.
+* **Undershoot damper 12 to 20% short.** VBNU swings -12 mV in the dip and +5 mV in the
+  ring-back and moves the bleed current. A VBNU state fitted against the port brought the UD's
+  charge within about 6%.
+* **Floor release.** Matching both the ring-backs and the release bumps needed FG coupled to node
+  A through XMFS's gate-drain capacitance.
+* **Speed.** numpy's scalar overhead and np.interp were most of the integration time; math
+  functions and a bisection drive made it about four times faster, and a 200 ps step limit in
+  the block deck saved a fifth of its run.
+* **Left open.** The model's dip is 0.9 to 1.2 mV deeper than the transistors' at every corner,
+  because its overshoot damper draws about 0.4 pC too much in the dip. At ff_hot its ring time is
+  14.8 ns against 11.0 ns, a ring that sits near the ±10 mV band.
+* **Planted fault not countable.** With M4's fingers at 5 um (tests/faults/od_m4_half_width.patch)
+  the model's shunt current at +40 mV falls to 6.64, 5.63, 5.04 and 6.64 mA at tt, ss_cold, ss_hot
+  and ff_hot, and model_fit fails at every corner. The row already fails at ss_hot without it, so
+  the faults check cannot count the catch. The model's own peak cut was tried as the fault's row
+  and moves the other way (33.7 to 38.0% at ff_hot, 44.4 to 41.3% at ss_cold), because a smaller
+  M4 also takes node A less deep in the dip.
+* **Half the floor device.** With XMFS at 2.5 um fingers, model_fit gives a peak cut of 51.5% at
+  ff_hot against 33.7% (37.5% against 44.4% at ss_cold). The transistors were not run with it; it
+  belongs to the floor's rework.
+
+The rail noise is an estimate from ngspice's .noise (model/noise.py): the enabled macro on the
+bench rail at its operating point, with node A set near its idle, integrated from 10 kHz to 10 GHz
+and taken against the disabled macro in quadrature. The comparators are stopped. The kit gives a
+fully-on nfet_g5v0d10v5 negative thermal noise, and dr_ud's level shifters have such switches;
+their share was not separated. The figure is 16.8 to 19.2 uV rms over the corners.
+
 Layout
 ------
 
