@@ -226,13 +226,33 @@ Review of the plan after the first circuit
      - Severity
      - Fix
      - Covered by
+   * - P1
+     - A DC sweep of the rail shows the damper no gain, because VBP follows the rail and the servos
+       put node A back; a model fitted to it predicts the undamped ring-back.
+     - serious
+     - The model is fitted from one transient block run a corner (a +40 mV level, lane-like rings,
+       the 93 mV dip, levels of ±20 to ±100 mV), reading pin currents and port nets only; the model
+       bench lists every leaf block and kit cell and runs the transistor step itself.
+     - model bench, row model_peak: 1.17 to 2.29% at the four corners (extracted dr_od and dr_bias).
+   * - P2
+     - The shunt current at +40 mV is nearly equal at tt and ss_cold, yet the peaks differ by
+       half, so a fixed curve behind one lag cannot fit both.
+     - serious
+     - Node A, the floor's gate, the zeros and the undershoot damper's gates are states of the
+       model.
+     - model_peak at tt (1.82%) and ss_cold (1.36%).
    * - P3
      - Planted faults aimed where nothing sees them: the servo swap in a bench that starts enabled,
-       and a finger moved out of the centroid, which no check models.
+       a finger moved out of the centroid, which no check models, and a dr_od slip on model_peak,
+       which moves model and transistors together.
      - serious
      - The servo fault sits on a two-sided idle row in ud_block, where EN rises; the layout fault
-       is a missing contact, which LVS sees.
-     - signoff's faults check on dipless_rail.toml and dr_od.toml.
+       is a missing contact, which LVS sees; the dr_od slip (M4 at half width) sits on the row of
+       the model's fitted shunt current, and the logic fault (counting both edges) on the seq
+       bench's count cases.
+     - signoff's faults check on dipless_rail.toml and dr_od.toml. The dr_od slip takes the model's
+       shunt current to 5.0 to 6.6 mA, but its row already fails at ss_hot (7.76 mA), so the check
+       cannot count it yet (pending).
    * - P4
      - A 2 uA row on either rail with EN high and the other rail absent cannot be met by a sound
        design, because the core blocks run from VDD.

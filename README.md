@@ -36,8 +36,8 @@ that the damper works.
 The figures below are from one `signoff run` of signoff/dipless_rail.toml in which dr_od and
 dr_bias are their drawn layouts, extracted (capacitance only), and dr_ud, dr_step and dr_cmp are
 schematics with estimated wire loads. The mismatch rows are 20 fixed-seed samples at tt. The
-run is CI's on a clean clone of 406a6d9 (`.ci/run`, 28.1 minutes on 8 cores with an empty HOME,
-each testmode run 21 to 22 minutes).
+run is CI's on a clean clone of fea563e (`.ci/run`, 20.0 minutes on 8 cores with an empty HOME;
+the spec check took 1077 s). doc/datasheet.rst has every row of the same run.
 
 | Corner | Process | VDD | VDDIO | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -51,7 +51,7 @@ Rows of the specification:
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|---|
 | Positive peak cut, 20 mA step (extracted core) | at least 30% | 74.6% | 44.1% | 47.3% | 33.0% | step | met |
-| Ring time cut (settled ± 10 mV) | at least 35% | 83.9% | 83.3% | 83.5% | 75.7% | step | met |
+| Ring time cut (settled ± 10 mV) | at least 35% | 84.0% | 83.3% | 83.5% | 75.7% | step | met |
 | Enabled quiescent current | at most 1.0 mA | 0.758 mA | | | | quiescent | met |
 | Disabled leakage | at most 2 uA | | | | 1.40 uA | leakage | met |
 | Peak cut, step 40 ns after EN | at least 27% | | 26.9% | | | wake | not met |
@@ -63,10 +63,21 @@ Rows of the specification:
 | Servo loop margin | at least 45 deg | 57.3 | 64.8 | 63.6 | 62.6 | stab | met |
 | Bias start-up to 10 mV | at most 40 ns | 278 ns | 300 ns | 300 ns | 300 ns | startup | not met |
 | Negative peak cut (stretch) | at least 15% | 7.4% | 7.7% | 5.4% | 5.4% | step | not met |
-| Model rows, sequencer rows | | | | | | | not built |
+| Model's positive peak against the transistors | at most 10% | 1.82% | 1.36% | 2.29% | 1.17% | model | met |
+| Added rail noise, estimate from .noise (stretch) | at most 1000 uV | 19.2 uV | 17.6 uV | 16.8 uV | 17.5 uV | model | met |
+| Sequencer bench failures (Icarus) | 0 | 3 | | | | seq | not met |
+| Sequencer outputs unknown after reset (Icarus) | 0 | 0 | | | | seq | met |
+| Sequencer setup slack, slow corners, 5% derate | at least 0 ns | -0.79 ns | | | | flow | not met |
+| Sequencer hold slack, every corner, 5% derate | at least 0 ns | 0.198 ns | | | | flow | met |
+| Sequencer routing and DRC violations | 0 | 0 | | | | flow | met |
 
 A UD margin of 180 means that the undershoot loop's gain stays under 1 at every frequency at idle;
-its peak-current point is not built, because its filter and servo are inside dr_ud.
+its peak-current point is not built, because its filter and servo are inside dr_ud. The
+sequencer's rows sit at one corner: the bench runs the RTL, and the flow times the routed block
+at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 itself. Its three bench failures are listed misses
+(a START refused for TEST or READY leaves DONE and COUNT from the last window, twice; a reset with
+START held fires a window), and the setup misses are in the counter's logic and the comparator
+captures; both wait for the sequencer's rework.
 
 Rows of the project's own (the full list is in signoff/dipless_rail.toml; every unmet one is on
 signoff/pending):
@@ -84,6 +95,8 @@ signoff/pending):
 | Count with EN low, code 15 | at least 3 | 3 | 2 | 3 | 3 | testmode | not met |
 | Count with EN high, code 15 | at most 1 | 0 | 1 | 1 | 1 | testmode | met |
 | I1q of the drawn bias alone (dr_bias.toml) | 150 to 200 uA | 152.5 uA | | 177.2 uA | 141.6 uA | bias_block | not met |
+| Model's shunt current at +40 mV | at least 8 mA | 10.5 mA | 8.99 mA | 7.76 mA | 10.2 mA | model_fit | not met |
+| Sequencer's count and saturation cases | 0 misses | 0 | | | | seq | met |
 
 The wake sweep rows are run at tt and ss_cold with the step 0, 10, 20 and 30 ns after EN in the
 wake sweep (four enabled copies against one disabled copy in one run), and 40 ns after EN in the
@@ -143,24 +156,29 @@ The tests are the README's test command, which CI runs:
 
     make test
 
-`make test` lints the sequencer, runs the unit tests of the measurement code, draws dr_od and
-dr_bias (`make layout`, GDS under build/gds), and runs `signoff run` whole on each configuration in
-signoff/, then prints signoff/pending. signoff/dipless_rail.toml holds every row of the macro, with
-dr_od and dr_bias simulated as their extracted netlists (capacitance only) and the other blocks as
-schematics; signoff/dr_od.toml and signoff/dr_bias.toml add DRC, LVS and a row on each drawn block
-alone. The project needs `signoff`,
-the sign-off command installed on this machine, and judges by it alone. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is a row on
-signoff/pending, where each unmet row and each part not built yet stands with its reason.
+`make test` lints the sequencer, runs the unit tests of the measurement code and the model, draws
+dr_od and dr_bias (`make layout`, GDS under build/gds), and runs `signoff run` whole on each
+configuration in signoff/, then prints signoff/pending. signoff/dipless_rail.toml holds every row
+of the macro, with dr_od and dr_bias simulated as their extracted netlists (capacitance only) and
+the other blocks as schematics, and the model, the sequencer's bench and its OpenROAD flow as
+command benches; signoff/dr_od.toml and signoff/dr_bias.toml add DRC, LVS and a row on each drawn
+block alone. The project needs `signoff`, the sign-off command installed on this machine, and
+judges by it alone. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that every failure is a row on signoff/pending, where each unmet row and each part not
+built yet stands with its reason.
 
-`make -j4 crossings` runs each block's shortest bench at the corners that the ranges allow and the
-signed-off corners miss (signoff/crossings/crossings.toml), outside CI; its figures are recorded in
-doc/design_notes.rst.
+Longer runs are make targets outside CI, with their figures recorded in doc/design_notes.rst and
+the datasheet (run them with build/venv/bin first on PATH, as .ci/run leaves it, so the benches'
+scripts find scipy):
 
-The other tools are ngspice 45 with XSPICE and Icarus Verilog's ivlng engine (the sequencer runs in
-the benches through d_cosim), Magic with the kit's device generators for the layouts, KLayout and
-Netgen inside `signoff`, Verilator for lint, and Python 3 with numpy and pytest; .ci/run installs
-the Debian packages.
+| Target | What it runs |
+|---|---|
+| `make -j4 crossings` | each block's shortest bench at the corners that the ranges allow and the signed-off corners miss |
+| `make -j4 sizes` | the model's peaks against the transistor step bench at 5 and 10 mA, every corner |
+| `make -j4 phase` | the test mode at tt with the step launched at eight phases of the clock |
+
+doc/datasheet.rst is the macro's datasheet. Its plots come from recorded runs through
+doc/plot_step.py (the step bench's waves) and model/plot_table.py (the model bench's tables).
 
 ## Layout of the tree
 
@@ -172,9 +190,12 @@ the Debian packages.
 | benches/cosim/ | the sequencer's scalar-port shell for d_cosim |
 | layout/ | Magic Tcl scripts that draw dr_od and dr_bias from the kit's device generators |
 | dipless/ | measurement of the step benches' waves and of the stab bench's loop gains |
-| tests/ | unit tests of the measurement code; tests/faults/ holds the planted faults |
+| model/ | the Python rail model, its fit from the block run, the model benches and the noise estimate |
+| tb/ | the sequencer's self-checking bench and reset test (Icarus) and their runner |
+| flow/ | the sequencer through the stock OpenROAD flow and its timing at three Liberty corners |
+| tests/ | unit tests of the measurement code and the model; tests/faults/ holds the planted faults |
 | signoff/ | the configurations, the locked limits (an unchanged copy) and the pending list |
-| doc/ | design review, design notes, layout pictures and their renderer |
+| doc/ | datasheet, design review, design notes, plots and their scripts |
 
 ## Pins
 
