@@ -472,6 +472,12 @@ model reads it back before use.
 * **Left open.** The model's dip is 0.9 to 1.2 mV deeper than the transistors' at every corner,
   because its overshoot damper draws about 0.4 pC too much in the dip. At ff_hot its ring time is
   14.8 ns against 11.0 ns, a ring that sits near the ±10 mV band.
+* **Smaller steps.** `make -j4 sizes` (tree of fea563e) puts the model's table against the
+  transistor step bench at 5 and 10 mA. The negative peaks agree within 0.5 mV and the positive
+  peaks within 4 mV at 5 mA, but at 10 mA the model's positive peak is 16.5 against 21.8 mV at tt
+  and 13.4 against 31.5 mV at ss_hot, and its ring time at ss_hot 6.4 against 14.2 ns. The fit
+  sees only rings of about the size a 20 mA step makes; why the model loses the 10 mA ring-back
+  is not traced. Open; the datasheet gives the table.
 * **Planted fault not countable.** With M4's fingers at 5 um (tests/faults/od_m4_half_width.patch)
   the model's shunt current at +40 mV falls to 6.64, 5.63, 5.04 and 6.64 mA at tt, ss_cold, ss_hot
   and ff_hot, and model_fit fails at every corner. The row already fails at ss_hot without it, so
