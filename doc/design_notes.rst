@@ -630,6 +630,13 @@ Benches
   make. The clock runs through the whole program again. Gear integration (551 s against 475 s for
   330 ns) and trtol = 20 (no change) did not help either.
 
+* **CI with the model, the sequencer's bench and its flow.** These add the model bench (74 to 104 s
+  a corner on one core), model_fit (about 50 s a corner, and again under the planted dr_od fault),
+  the flow (about 95 s on two threads) and the sequencer's bench (1 s). CI on a clean clone of
+  fea563e with an empty HOME took 1201 s (20.0 minutes), with 1077 s in the spec check and 114 s in
+  the faults check, on a machine with nothing else running. Earlier runs, without these benches,
+  took 28 to 32 minutes, so the margin to 30 minutes depends on the machine's speed that day.
+
 Stability and start-up
 ----------------------
 

@@ -114,7 +114,7 @@ run exists yet.
      - moderate
      - Setup is timed at ss_n40C_1v60 too.
      - flow bench (flow/run.sh): the cold Liberty is the worse, -0.79 ns against -0.69 ns at
-       ss_100C_1v60 (row seq_setup, pending).
+       ss_100C_1v60 (CI run of fea563e, row seq_setup, pending).
    * - S1
      - No bench holds the extracted peak cut. A schematic at 33% can fall to 28% once wiring loads
        node A, and every row still passes.
@@ -134,7 +134,7 @@ run exists yet.
      - rtl/dr_seq.sv; testmode bench (its logic has no delays, so it does not show the margin);
        the flow's input delays are dr_cmp's decision times (0.41 to 0.77 ns at 5 mV overdrive,
        cmp_block bench), and with them the captures miss setup by 0.29 to 0.47 ns at the slow
-       Liberty corners (flow bench, see Q4).
+       Liberty corners (flow bench, CI run of fea563e, see Q4).
    * - S3
      - The tester sees only the board side of the 0.66 ohm, 12.4 mV above the die rail with the
        step on, so VTH lands 37 mV above the settled rail and a good die counts a drop of 1.
@@ -233,14 +233,15 @@ Review of the plan after the first circuit
      - The model is fitted from one transient block run a corner (a +40 mV level, lane-like rings,
        the 93 mV dip, levels of ±20 to ±100 mV), reading pin currents and port nets only; the model
        bench lists every leaf block and kit cell and runs the transistor step itself.
-     - model bench, row model_peak: 1.17 to 2.29% at the four corners (extracted dr_od and dr_bias).
+     - model bench, row model_peak: 1.17 to 2.29% at the four corners (extracted dr_od and dr_bias,
+       CI run of fea563e).
    * - P2
      - The shunt current at +40 mV is nearly equal at tt and ss_cold, yet the peaks differ by
        half, so a fixed curve behind one lag cannot fit both.
      - serious
      - Node A, the floor's gate, the zeros and the undershoot damper's gates are states of the
        model.
-     - model_peak at tt (1.82%) and ss_cold (1.36%).
+     - model_peak at tt (1.82%) and ss_cold (1.36%), same run.
    * - P3
      - Planted faults aimed where nothing sees them: the servo swap in a bench that starts enabled,
        a finger moved out of the centroid, which no check models, and a dr_od slip on model_peak,
@@ -251,8 +252,8 @@ Review of the plan after the first circuit
        the model's fitted shunt current, and the logic fault (counting both edges) on the seq
        bench's count cases.
      - signoff's faults check on dipless_rail.toml and dr_od.toml. The dr_od slip takes the model's
-       shunt current to 5.0 to 6.6 mA, but its row already fails at ss_hot (7.76 mA), so the check
-       cannot count it yet (pending).
+       shunt current to 5.0 to 6.6 mA, but its row already fails at ss_hot (7.76 mA in the CI run
+       of fea563e), so the check cannot count it yet (pending).
    * - P4
      - A 2 uA row on either rail with EN high and the other rail absent cannot be met by a sound
        design, because the core blocks run from VDD.
@@ -297,14 +298,15 @@ until then each stands with the run that shows it.
        1.61 V and 21 to 29 mA in the shunt, because the wake sequence runs only on an EN edge.
      - serious
      - Planned: a power-on condition in the enable path and a servo with no second stable state.
-     - sequencing bench, row seq_nocore_up (31 to 41 mA, pending); the power-up bench is not built
-       yet. The noise deck refuses an operating point with node A in that state.
+     - sequencing bench, row seq_nocore_up (31 to 41 mA in the CI run of fea563e, pending); the
+       power-up bench is not built yet. The noise deck refuses an operating point with node A in that state.
    * - D2
      - Test mode at ss_cold counts only the leading ring, with 3.7 mV of margin, so the drop is 1.
      - serious
      - Planned: the sequencer fires the step as a pulse inside the window, so the release's ring is
        counted too.
-     - testmode at every corner (ring_count, count_off_min, pending).
+     - testmode at every corner (ring_count 1 and count_off_min 2 at ss_cold in the CI run of
+       fea563e, pending).
    * - D3
      - ud_loop_pm prints 180 from the idle point alone.
      - serious
@@ -316,18 +318,18 @@ until then each stands with the run that shows it.
        ring-back, which is cut 33% at ff_hot.
      - serious
      - Planned: a floor as shallow as node A's gain allows, budgeted with the drawn capacitance.
-     - step at every corner prints a_floor_mv (-420 to -580 mV, extracted).
+     - step at every corner prints a_floor_mv (-420 to -580 mV, extracted, CI run of fea563e).
    * - D5
      - wake_cut is 26.9% at ss_cold on the extracted core.
      - moderate
      - Planned with the redrawn bias.
-     - wake at ss_cold (row wake_cut, pending).
+     - wake at ss_cold (row wake_cut, 26.9% in the CI run of fea563e, pending).
    * - D6
      - One macro copy is about 800 kit devices, 382 of them repeated units, so CI costs about
        13,500 s of simulation.
      - moderate
      - Planned: arrays of identical units as one kit instance with m and mult.
-     - CI's time on a clean clone.
+     - CI's time on a clean clone (20.0 minutes for fea563e, on a quiet machine).
    * - D7
      - Peak cut under mismatch at ff_hot: 3 of 10 samples under 30%, which the locked mismatch row
        at tt cannot see.
@@ -344,7 +346,7 @@ until then each stands with the run that shows it.
      - XMREF, XMP4R and XMS1 are drawn unlike what they copy, about 28% on I1q.
      - serious
      - Planned: replicas drawn with their copies' geometry.
-     - bias_i1q in dr_bias.toml (141.6 uA at ff_hot, pending).
+     - bias_i1q in dr_bias.toml (141.6 uA at ff_hot in the CI run of fea563e, pending).
    * - L3
      - In the stuck state of D1 each shunt drain contact's via1 carries 0.62 mA against 0.29 mA.
      - serious
@@ -366,8 +368,8 @@ until then each stands with the run that shows it.
        window.
      - serious
      - Planned: a rising START clears DONE and waits for TEST and READY.
-     - seq bench, cases no_test_stale_result and no_ready_stale_result (listed misses, row
-       seq_bench pending).
+     - seq bench, cases no_test_stale_result and no_ready_stale_result (listed misses in the CI
+       run of fea563e, row seq_bench pending).
    * - Q2
      - The step lasts as long as START, so a short START returns a count of a rail that never rang.
      - serious
@@ -384,7 +386,7 @@ until then each stands with the run that shows it.
      - serious
      - Planned: capture later by a measured delay.
      - flow bench: the comparator captures miss setup by 0.29 to 0.47 ns at the slow Liberty
-       corners with the 0.77 ns decision (row seq_setup, pending).
+       corners with the 0.77 ns decision (CI run of fea563e, row seq_setup, pending).
    * - N1
      - `make step` did not build the layouts that it simulates.
      - moderate
