@@ -450,7 +450,9 @@ curves, M1 with a mobility term, and M3 and M4 have triode knees. One block run 
 dr_bias, dr_od and dr_ud from a stiff rail for 435 ns (a +40 mV level, four lane-like rings, the
 93 mV dip of 4 ns, then levels of ±20 to ±100 mV) and reads only pin currents through 0 V sources
 and the port nets asense, vbp and vbnu. The fit writes model_params.json in the run folder and the
-model reads it back before use.
+model reads it back before use. The figures in the entries below come from model bench runs
+while the fit was developed (signoff sim at tt and ss_cold, dr_od and dr_bias extracted), unless an
+entry names another run.
 
 * **Fixed shunt curve too steep.** The plain EKV curve overestimated M1's current by up to 45%
   with node A above 1.1 V. A mobility term took the curve's error from 5.7 to 1.9% rms.
@@ -469,9 +471,9 @@ model reads it back before use.
 * **Speed.** numpy's scalar overhead and np.interp were most of the integration time; math
   functions and a bisection drive made it about four times faster, and a 200 ps step limit in
   the block deck saved a fifth of its run.
-* **Left open.** The model's dip is 0.9 to 1.2 mV deeper than the transistors' at every corner,
-  because its overshoot damper draws about 0.4 pC too much in the dip. At ff_hot its ring time is
-  14.8 ns against 11.0 ns, a ring that sits near the ±10 mV band.
+* **Left open.** In the CI run of fea563e the model's dip is 0.9 to 1.2 mV deeper than the
+  transistors' at every corner, because its overshoot damper draws about 0.4 pC too much in the
+  dip. At ff_hot its ring time is 14.8 ns against 11.0 ns, a ring that sits near the ±10 mV band.
 * **Smaller steps.** `make -j4 sizes` (tree of fea563e) puts the model's table against the
   transistor step bench at 5 and 10 mA. The negative peaks agree within 0.5 mV and the positive
   peaks within 4 mV at 5 mA, but at 10 mA the model's positive peak is 16.5 against 21.8 mV at tt
@@ -482,8 +484,8 @@ model reads it back before use.
   the model's shunt current at +40 mV falls to 6.64, 5.63, 5.04 and 6.64 mA at tt, ss_cold, ss_hot
   and ff_hot, and model_fit fails at every corner. The row already fails at ss_hot without it, so
   the faults check cannot count the catch. The model's own peak cut was tried as the fault's row
-  and moves the other way (33.7 to 38.0% at ff_hot, 44.4 to 41.3% at ss_cold), because a smaller
-  M4 also takes node A less deep in the dip.
+  and moves the other way (33.7 to 38.0% at ff_hot, 44.4 to 41.3% at ss_cold, model_fit on a
+  patched copy); why the cut rises at ff_hot is not traced.
 * **Half the floor device.** With XMFS at 2.5 um fingers, model_fit gives a peak cut of 51.5% at
   ff_hot against 33.7% (37.5% against 44.4% at ss_cold). The transistors were not run with it; it
   belongs to the floor's rework.
