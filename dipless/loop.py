@@ -12,11 +12,12 @@ from dipless.measure import MeasureError
 # supply pin. A damper meets the rail at a one-port, where the return ratio of a double injection
 # is zero by construction, so there the loop gain is Middlebrook's impedance ratio Z_rail Y_damper
 # from the voltage injection alone. The servo's break at M3's gate is unilateral and takes both.
-# The overshoot loop is judged at the worse of its idle and peak-current points.
+# Each damper's loop is judged at the worse of its idle and peak-current points.
 BREAKS = {
     "od": ("od_pm_deg", True),
     "peak": ("od_pm_deg", True),
     "ud": ("ud_pm_deg", True),
+    "ud_peak": ("ud_pm_deg", True),
     "bias": ("bias_pm_deg", False),
 }
 

@@ -112,15 +112,45 @@ def test_missing_run_fails(tmp_path):
     assert main(["--dir", str(tmp_path)]) == 1
 
 
-def test_main_prints_each_figure(tmp_path, capsys):
-    gain = two_pole(1000, 1e3, 1e6)
+def write_stab_runs(folder, gains):
+    """Every run that the stab bench writes, each damper point with its own loop gain."""
     z_load = 1 / (1e-3 + 0 * FREQUENCY)
-    voltage_run, current_run = injection_runs(gain, 50 + 0 * FREQUENCY, z_load)
-    for name in ("od", "peak", "ud"):
-        write_run(tmp_path / f"stab_{name}_v.txt", voltage_run)
-    write_run(tmp_path / "stab_bias_v.txt", voltage_run)
-    write_run(tmp_path / "stab_bias_i.txt", current_run)
+    for name in ("od", "peak", "ud", "ud_peak"):
+        voltage_run, _ = injection_runs(gains.get(name, two_pole(1000, 1e3, 1e6)), 50 + 0 * FREQUENCY, z_load)
+        write_run(folder / f"stab_{name}_v.txt", voltage_run)
+    voltage_run, current_run = injection_runs(two_pole(1000, 1e3, 1e6), 50 + 0 * FREQUENCY, z_load)
+    write_run(folder / "stab_bias_v.txt", voltage_run)
+    write_run(folder / "stab_bias_i.txt", current_run)
+
+
+def printed_figures(text):
+    return dict((name, float(value)) for name, value in (line.split(" = ") for line in text.splitlines() if " = " in line))
+
+
+def test_main_prints_each_figure(tmp_path, capsys):
+    write_stab_runs(tmp_path, {})
     assert main(["--dir", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
-    for figure in ("od_pm_deg", "ud_pm_deg", "bias_pm_deg"):
+    for figure in ("od_pm_deg", "ud_pm_deg", "bias_pm_deg", "ud_peak_pm_point_deg"):
         assert f"{figure} = " in printed
+
+
+def test_missing_peak_point_fails(tmp_path):
+    write_stab_runs(tmp_path, {})
+    (tmp_path / "stab_ud_peak_v.txt").unlink()
+    assert main(["--dir", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("idle, peak, figure", [("od", "peak", "od_pm_deg"), ("ud", "ud_peak", "ud_pm_deg")])
+@pytest.mark.parametrize("worse", ["idle", "peak"])
+def test_damper_takes_the_worse_of_its_two_points(tmp_path, capsys, idle, peak, figure, worse):
+    # a second pole at 0.5 MHz leaves about 41 degrees, at 20 MHz about 90
+    poor, good = two_pole(1000, 1e3, 0.5e6), two_pole(1000, 1e3, 20e6)
+    gains = {idle: poor, peak: good} if worse == "idle" else {idle: good, peak: poor}
+    write_stab_runs(tmp_path, gains)
+    assert main(["--dir", str(tmp_path)]) == 0
+    figures = printed_figures(capsys.readouterr().out)
+    idle_margin, peak_margin = figures[f"{idle}_pm_point_deg"], figures[f"{peak}_pm_point_deg"]
+    assert abs(idle_margin - peak_margin) > 30
+    assert (idle_margin < peak_margin) == (worse == "idle")
+    assert figures[figure] == min(idle_margin, peak_margin)
