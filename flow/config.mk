@@ -20,12 +20,14 @@ export COLD_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # CELLS
-# Synthesis maps against the typical Liberty, where three or four pfets in series cost little. At
-# ss, 1.60 V and -40 C these families take 0.6 to 1.9 ns at 5 fF (or4_2 1.87 ns against nand2_1's
-# 0.15 ns), and the set flops 1.0 to 1.2 ns from clock to Q, so they are kept out, as are the
-# adder cells that the adder map would bring in.
-SLOW_FAMILIES = or3 or4 nor4 a2111 a211o a221o a222oi a311 o311 o31a o32a o41 maj3 mux2 mux4 \
-                fa ha xor3 xnor3 dfstp dfsbp
+# Synthesis maps against the typical Liberty, where two to four pfets in series cost little. At
+# ss, 1.60 V and -40 C these families take 0.6 to 1.9 ns at 5 fF (or4_2 1.87 ns and or2_1 0.58 ns
+# against nand2_1's 0.15 ns), and the set flops 1.0 to 1.2 ns from clock to Q, so they are kept
+# out, as are the adder cells that the adder map would bring in. Each name is a whole family
+# stem: a2111 alone would match no cell.
+SLOW_FAMILIES = or2 or2b or3 or3b or4 or4b or4bb nor4 nor4b nor4bb a2111o a2111oi a211o a221o \
+                a222oi a311o a311oi o311a o311ai o31a o32a o41a o41ai maj3 mux2 mux4 fa ha xor3 \
+                xnor3 dfstp dfsbp
 export DONT_USE_CELLS = $(foreach family,$(SLOW_FAMILIES),sky130_fd_sc_hd__$(family)_*)
 export ADDER_MAP_FILE :=
 

@@ -29,33 +29,61 @@ set_load 0.020 [get_ports {count[*] done}]
 
 # PORT DELAYS
 # Port delays count from the registers' mean clock arrival (a -reference_pin once the tree is
-# built). The comparators take CLK at the macro's pin (cmp1 behind one inv_2) ahead of this tree, so
-# their decisions come earlier than counted here: pessimistic for setup, and hold has about half a
-# period to spare.
+# built).
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival CLK]
 
-# Comparator decisions, clock edge to output at 5 mV overdrive (cmp_block bench): 0.77 ns at
-# ss_hot is the slowest and 0.41 ns at ff_hot the fastest. cmp0 is decided on the rising edge
-# and cmp1 on the falling edge, each captured on the opposite edge.
-set_input_delay {*}$outside -max 0.77 [get_ports cmp0]
-set_input_delay {*}$outside -min 0.41 [get_ports cmp0]
-set_input_delay {*}$outside -clock_fall -max 0.77 [get_ports cmp1]
-set_input_delay {*}$outside -clock_fall -min 0.41 [get_ports cmp1]
+# COMPARATORS
+# Decision times in ns, from the comparator's clock edge to its output, from benches/cmp_block.sp
+# at each corner: 1 mV beyond its trip point with the output rising and falling
+# (decision_1mv_rise_ns, decision_1mv_fall_ns), and the fastest of all its cases, 1 to 100 mV
+# (decision_fast_ns).
+#
+#   corner    1 mV rise  1 mV fall  fastest
+#   tt        0.558      0.489      0.394
+#   ss_cold   0.818      0.703      0.553
+#   ss_hot    0.837      0.736      0.593
+#   ff_hot    0.430      0.382      0.322
+#
+# cmp0 is decided on CLK's rising edge, and cmp1 on its falling edge behind one inv_2. Each output
+# is captured on the next edge of its own kind, a whole period after the decision, because the
+# comparator's SR latch holds it until then. The comparators take CLK at the macro's pin, ahead
+# of this tree, so their delays count from CLK at the pin (no reference pin) and the tree's
+# latency to the capture registers is timed as it is.
+# The maximum delays are the slowest decision at 1 mV, 0.84 ns (ss_hot), and for cmp1 the inv_2's
+# 0.16 ns more (ss_n40C_1v60 Liberty, CLK falling in 0.15 ns, 8 fF).
+# The minimum delays are the fastest decision at the analog corners of the Liberty corner's
+# process, because the comparators and this logic share the die: 0.55 ns (ss_cold) at an ss
+# Liberty corner and 0.32 ns (ff_hot) otherwise, which covers the flow's session with its three
+# corners. No analog corner lies at -40 C. At the rate from ss_hot to ss_cold, the 40 C below
+# ss_cold take about 0.02 ns off, and ff_hot's 140 C above -40 C about 0.03 ns. The inv_2 adds
+# 0.05 ns at ss_100C_1v60 and 0.03 ns at ff_100C_1v95 (CLK falling in 0.05 ns, 3 fF).
+set libraries [lsort -unique [lmap library [get_libs *] {get_name $library}]]
+if {[llength $libraries] == 1 && [string match *__ss_* $libraries]} {
+  set fastest 0.55
+  set inverter 0.05
+} else {
+  set fastest 0.32
+  set inverter 0.03
+}
+set_input_delay -clock CLK -max 0.84 [get_ports cmp0]
+set_input_delay -clock CLK -min $fastest [get_ports cmp0]
+set_input_delay -clock CLK -clock_fall -max 1.00 [get_ports cmp1]
+set_input_delay -clock CLK -clock_fall -min [expr {$fastest + $inverter}] [get_ports cmp1]
 
 # START, TEST, READY and RST_N are asynchronous to CLK and may change at any phase. START, TEST
-# and READY enter two-stage synchronisers. RST_N clears every register directly, and is released
-# while START is low: every register then either holds its next value or is a synchroniser's first
-# stage or a comparator sample that is ignored until a launch, so a release near an edge is harmless.
-# Half a period bounds the wire from each pin to its registers, and their hold and removal checks
-# are dropped because an asynchronous input has no phase to hold against.
+# and READY enter two-stage synchronisers. RST_N clears the reset synchroniser's two registers at
+# once, and its release reaches the other registers through them on CLK, so those are timed as
+# any other path. Half a period bounds the wire from each pin to its registers, and their hold
+# and removal checks are dropped because an asynchronous input has no phase to hold against.
 set asynchronous [get_ports {start test ready rst_n}]
 set_input_delay {*}$outside -max 1.0 $asynchronous
 set_input_delay {*}$outside -min 0.0 $asynchronous
 set_false_path -hold -from $asynchronous
 
 # CODE is held by the tester while a window can launch. A launch follows START through its two
-# synchroniser stages, so CODE, set no later than START, has two periods to reach code_held.
+# synchroniser stages and the edge register, so CODE, set no later than START, has two periods
+# to reach code_held.
 set_input_delay {*}$outside -max 1.0 [get_ports {code[*]}]
 set_input_delay {*}$outside -min 0.0 [get_ports {code[*]}]
 set_multicycle_path -setup 2 -from [get_ports {code[*]}]

@@ -34,8 +34,9 @@ foreach line [split $annotation "\n"] {
 }
 
 # COMPARATOR CAPTURE EDGES
-# cmp0 must be captured on CLK's falling edge and cmp1 on its rising edge.
-foreach {port wanted} {cmp0 fall cmp1 rise} {
+# cmp0 must be captured on CLK's rising edge and cmp1 on its falling edge, a whole period after
+# the edge that decided each.
+foreach {port wanted} {cmp0 rise cmp1 fall} {
   set ends [find_timing_paths -from [get_ports $port] -path_delay max -group_path_count 100 -endpoint_path_count 1]
   if {[llength $ends] == 0} { fail "no timed path from $port" }
   foreach path_end $ends {
