@@ -4,7 +4,7 @@ CORNER ?= tt
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout lint unit step signoff test crossings sizes phase clean
+.PHONY: all cosim layout lint unit step signoff test crossings sizes phase powerup-slow vth clean
 .DELETE_ON_ERROR:
 
 all: cosim
@@ -37,6 +37,7 @@ step: cosim layout
 	signoff sim signoff/dipless_rail.toml step --corner $(CORNER) --samples 0 --out build/step/$(CORNER)
 	$(PYTHON) doc/plot_step.py $(CORNER)=build/step/$(CORNER)/spec/step/$(CORNER)/step_waves.txt \
 	  -o build/step/step_$(CORNER).png
+	@echo "figures: build/step/$(CORNER)/spec/step/$(CORNER)/run.log; picture: build/step/step_$(CORNER).png"
 
 # SIGN-OFF: every configuration, whole; the pending list is printed whatever the verdict
 # The configurations run side by side, because the drawn blocks' own checks are short and would
@@ -91,7 +92,7 @@ build/sizes/step_%.log: cosim layout
 	  --at istep=$(word 1,$(subst @, ,$*)) --out build/sizes/step_$(word 1,$(subst @, ,$*))/$(word 2,$(subst @, ,$*)) > $@ 2>&1
 
 # LAUNCH PHASE: the test mode at tt with the step delayed by eight phases of the 2 ns clock;
-# outside CI, about 20 minutes a run (make -j4 phase)
+# outside CI, about 30 minutes a run (make -j4 phase)
 PHASES := 0 0.25 0.5 0.75 1 1.25 1.5 1.75
 PHASE_RUNS := $(foreach phase,$(PHASES),build/phase/$(phase).log)
 
@@ -102,6 +103,30 @@ build/phase/%.log: cosim layout
 	mkdir -p $(@D)
 	-signoff sim signoff/dipless_rail.toml testmode --corner tt --samples 0 \
 	  --at launch_phase=$*n --out build/phase/$* > $@ 2>&1
+
+# SLOW POWER-UP: the power-up bench with 100 us ramps at each corner; outside CI, with failures kept
+# in the logs (make -j4 powerup-slow)
+POWERUP_RUNS := $(foreach corner,$(SIZE_CORNERS),build/powerup_slow/$(corner).log)
+
+powerup-slow: $(POWERUP_RUNS)
+	@grep -h "^powerup\|^row" $^ || true
+
+build/powerup_slow/%.log: cosim layout
+	mkdir -p $(@D)
+	-signoff sim signoff/dipless_rail.toml powerup --corner $* --at ramp=100u --out build/powerup_slow/$* > $@ 2>&1
+
+# THRESHOLD MARGIN: the test mode at ss_cold with VTH moved by 4 mV either way; outside CI
+# (make -j2 vth)
+VTH_OFFSETS := -4m 4m
+VTH_RUNS := $(foreach offset,$(VTH_OFFSETS),build/vth/$(offset).log)
+
+vth: $(VTH_RUNS)
+	@for offset in $(VTH_OFFSETS); do echo "VTH $$offset: $$(grep '^testmode' build/vth/$$offset.log || tail -1 build/vth/$$offset.log)"; done
+
+build/vth/%.log: cosim layout
+	mkdir -p $(@D)
+	-signoff sim signoff/dipless_rail.toml testmode --corner ss_cold --samples 0 \
+	  --at vth_offset=$* --out build/vth/$* > $@ 2>&1
 
 clean:
 	rm -rf build

@@ -31,7 +31,7 @@ Vlane_copy lane_copy 0 pwl(0 0 20n 0 21n {istep})
 .options klu
 .tran 20p 140n 0 100p
 .control
-save v(rail_on) v(rail_off) v(lane_copy) v(xon.xmacro.asense) v(xon.xmacro.vbn)
+save v(rail_on) v(rail_off) v(lane_copy) v(xon.xmacro.asense) v(xon.xmacro.vbn) v(xon.ready_buffered)
 run
 let lane = v(lane_copy)
 let rail_on = v(rail_on)
@@ -49,5 +49,10 @@ let a_floor_mv = (vecmin(v(xon.xmacro.asense) + 10 * (1 - after)) - a_idle) * 10
 let vbn_swing_mv = vecmax(abs(v(xon.xmacro.vbn) - vbn_idle) * after) * 1000
 echo "a_floor_mv = $&a_floor_mv"
 echo "vbn_swing_mv = $&vbn_swing_mv"
+
+* READY THROUGH THE STEP
+* READY's buffer runs from the die rail, so READY is read against the rail at the same instant.
+let ready_min_pct = vecmin(v(xon.ready_buffered) / v(rail_on) * 100 + 1000 * (1 - after))
+echo "ready_min_pct = $&ready_min_pct"
 .endc
 .end

@@ -50,6 +50,12 @@ meas tran en_rise when v(en_on)=0.5 rise=1
 meas tran ready_rise when v(xon.ready_buffered)=0.9 rise=1
 let ready_ns = (ready_rise - en_rise) * 1e9
 echo "ready_ns = $&ready_ns"
+
+* READY must stay high from its rise through the step and its ring. Its buffer runs from the die
+* rail, so it is read against the rail at the same instant.
+let after_ready = time gt (ready_rise + 1n)
+let ready_min_pct = vecmin(v(xon.ready_buffered) / v(rail_on) * 100 + 1000 * (1 - after_ready))
+echo "ready_min_pct = $&ready_min_pct"
 meas tran ivddio_late avg i(Vio_on) from=245n to=255n
 let ud_idle_ua = abs(ivddio_late) * 1e6
 echo "ud_idle_ua = $&ud_idle_ua"
