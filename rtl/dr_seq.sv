@@ -99,9 +99,12 @@ module dr_seq #(
     return {state[5:0], !(state[6] ^ state[5])};
   endfunction
 
-  function automatic lfsr_t lfsr_after(int unsigned cycles);
-    lfsr_t state = '0;
-    for (int unsigned i = 0; i < cycles; i++) state = lfsr_next(state);
+  // The step is written out rather than calling lfsr_next, because Icarus 12 does not take a
+  // constant function that calls another function.
+  function automatic lfsr_t lfsr_after(input int cycles);
+    lfsr_t state;
+    state = '0;
+    for (int i = 0; i < cycles; i++) state = {state[5:0], !(state[6] ^ state[5])};
     return state;
   endfunction
 
