@@ -4,12 +4,13 @@ dipless-rail bias start-up from supplies at 0, then EN, against a copy that runs
 .include cells/dipless_rail.spice
 
 * SUPPLIES AND PACKAGES
-* Both supplies ramp from 0 in 100 ns with EN low, and EN rises at 200 ns.
+* Both supplies ramp from 0 in 100 ns with EN low, and EN rises at 800 ns, once the power-on
+* detector's delay after its trip has run out at every corner.
 Vboard board 0 pwl(0 0 100n {vdd})
 Vio io 0 pwl(0 0 100n {vddio})
 xrail board rail 0 bench_rail
 xio io vddio 0 bench_rail cdecap=100p
-Ven en 0 pwl(0 0 200n 0 200.1n {vdd})
+Ven en 0 pwl(0 0 800n 0 800.1n {vdd})
 xdut rail vddio 0 en bench_macro
 
 * SETTLED COPY
@@ -24,13 +25,13 @@ Ven_settled en_settled 0 {vdd}
 xsettled rail_settled vddio_settled 0 en_settled bench_macro
 
 .options klu
-.tran 100p 500n 0 100p
+.tran 100p 1100n 0 100p
 .control
 save v(en) v(xdut.xmacro.asense) v(xsettled.xmacro.asense) v(xdut.ready_buffered)
 run
 meas tran en_at when v(en)=0.9 rise=1
-meas tran a_final avg v(xsettled.xmacro.asense) from=400n to=500n
-meas tran a_end avg v(xdut.xmacro.asense) from=490n to=500n
+meas tran a_final avg v(xsettled.xmacro.asense) from=1000n to=1100n
+meas tran a_end avg v(xdut.xmacro.asense) from=1090n to=1100n
 
 * Settle time runs from EN to the last sample of node A outside 10 mV of the settled copy. Node A
 * still outside at the end of the record gives the whole record after EN, which fails the row.
@@ -43,7 +44,7 @@ echo "error_end_mv = $&error_end_mv"
 
 * READY must not rise before node A is within 10 mV of its final value. It is high while the
 * damper is off, falls at EN and rises once the wake pulses have ended.
-meas tran ready_rise when v(xdut.ready_buffered)=0.9 rise=1 from=200n
+meas tran ready_rise when v(xdut.ready_buffered)=0.9 rise=1 from=800n
 let ready_ns = (ready_rise - en_at) * 1e9
 let ready_after_settle_ns = ready_ns - settle_ns
 echo "ready_ns = $&ready_ns"

@@ -98,7 +98,7 @@ Pins
      - sequencer reset, active low
    * - START
      - in
-     - a rising edge starts a count window; STEP stays on while START is held
+     - a rising edge requests a count window; held high after DONE, it holds the step on
    * - CODE[3:0]
      - in
      - step size, 1.25 mA a code
@@ -113,7 +113,7 @@ Pins
      - the window has closed and COUNT is valid
    * - READY
      - out
-     - damper settled on, or fully off
+     - damper woken, or fully off; cleared only by EN or by the power-on detector
    * - SENSE
      - out
      - the die rail through 10 kohm, for the tester to set VTH
@@ -684,24 +684,37 @@ Test mode
 ---------
 
 The test mode needs TEST high, CLK running at 500 MHz, IBIAS, and a tester channel on SENSE. The
-program runs three windows with CODE = 15:
+sequencer owns the step: a rising START requests a window, which launches once TEST and READY are
+high, fires STEP = CODE for 100 ns from the first counted sample, and counts the rising crossings
+of VTH over 200 ns, so the count holds the step's leading ring and the ring of its release. DONE
+rises 210 ns after STEP with COUNT. The program runs three windows with CODE = 15:
 
-1. Reset the sequencer (RST_N low, then high) with TEST high and EN high.
-2. Raise START and hold it. The sequencer fires the step and runs a window. With the step on, wait
-   for SENSE to settle (at least five time constants of SENSE's 10 kohm and the channel), read it,
-   and set VTH 25 mV above it. Lower START.
-3. Leave at least 110 ns (five decay times of the tank) of quiet rail, raise START with EN high,
-   wait for DONE, read COUNT as count_on, and lower START.
-4. Lower EN, leave 110 ns of quiet rail, raise START, wait for DONE and read COUNT as count_off.
+1. Reset the sequencer (RST_N low, then high, with CLK running) with TEST high and EN high.
+2. Raise START and hold it. After the first window's DONE the sequencer holds STEP = CODE while
+   START stays high. Wait five time constants of SENSE's 10 kohm and the channel (1 us for a 20 pF
+   channel), read SENSE, set VTH 25 mV above it, and lower START, which drops the step.
+3. At least 110 ns later (five decay times of the tank), pulse START with EN high, wait for DONE
+   and read COUNT as count_on.
+4. Lower EN, wait at least 110 ns, pulse START, wait for DONE and read COUNT as count_off.
 
-A working damper gives count_off − count_on of at least 2. The tester must not start a window
-before READY is high, stop CLK while STEP is high, or start a window less than 110 ns after a step
-release or an EN change, because the count then includes the last event's ring.
+A working damper gives count_off − count_on of at least 2; the project's own row asks for 3,
+because each free count of a decaying ring is uncertain by one.
 
-The sequencer counts both comparators' samples, one every 1 ns, and COUNT saturates at 15. At tt
-the counts are 0 with EN high and 3 with EN low at each of eight launch phases of the step against
-CLK (`make -j4 phase`, extracted dr_od and dr_bias, tree of 25252d3), with the third disabled
-ring-back 4.9 to 5.5 mV above VTH.
+The tester must not:
+
+* stop CLK while STEP is high, because the step is released only on a clock edge;
+* release RST_N with CLK stopped, since the reset needs two edges to release;
+* raise START again before DONE, or within a cycle after a window ends (that edge is ignored),
+  or give START pulses shorter than 2 ns, which can fall between clock edges;
+* drop START for less than two cycles while a request waits for TEST or READY;
+* change CODE between the START edge and the launch;
+* leave START high after DONE unless it wants the step held, since the step draws its current
+  until START falls;
+* start a window within 110 ns of a step edge or an EN change, or read COUNT while DONE is low.
+
+A window whose TEST or READY falls ends with STEP low and DONE low, and a START edge that comes
+while TEST or READY is low clears DONE and COUNT and waits, so a stale COUNT cannot be read as a
+fresh one.
 
 Known limits
 ------------

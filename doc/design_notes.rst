@@ -348,12 +348,13 @@ Comparator
 Test mode
 ---------
 
-The tester program in the testmode bench runs three windows at code 15. The first holds START
-from 20 to 101 ns with EN high, and VTH is sampled 25 mV above SENSE at 100 ns, 73 ns after the
-step. The second (EN high) starts at 220 ns and the third (EN low) at 560 ns, and EN falls with the
-second window's START at 440 ns. Every START thus comes at least 110 ns (five decay times of the
-tank) after the last step release or EN change, and one corner runs 782 ns of simulated time, about
-24 minutes with two runs sharing the machine.
+The tester program in the testmode bench runs three windows at code 15. START rises at 20 ns with
+EN high and stays high, so the sequencer holds the step on after the first window, and VTH is
+sampled 25 mV above SENSE at 1260 ns, about 1 us after the hold begins. START falls at 1270 ns,
+the second window (EN high) is launched by a 20 ns START pulse at 1400 ns, EN falls at 1640 ns and
+the third window (EN low) is launched at 1760 ns. Every START thus comes at least 110 ns (five
+decay times of the tank) after the last step release or EN change. The entries below up to the
+release's ring are from the first program, whose step lasted as long as START.
 
 * **Windows started on the last event's ring.** The EN-low window used to start 70 ns after the
   previous step release and EN's fall, while the rail still rang about 4 mV. With 110 ns of quiet
@@ -388,14 +389,54 @@ tank) after the last step release or EN change, and one corner runs 782 ns of si
   5.2 mV of margin at ss_cold. The attempts on it are the quiet tester program, the comparator
   rework and the step generator above; the count at ss_cold stays 2. Open.
 
+* **The release's ring counted too.** With the sequencer owning the step, each window fires it for
+  100 ns from its first counted sample, so the count holds the leading ring and the ring of the
+  release, whose first excursion is upward. The tester program now holds START after the first
+  window, so the sequencer holds the step on, and reads SENSE through a 20 pF tester channel 1 us
+  later, five time constants. At ss_cold the windows give 2 enabled against 8 disabled, a drop of
+  6, and SENSE reads 0.17 mV above the die rail (testmode bench, extracted core, tree of bfde584
+  before the power-on detector). A corner runs 2 us of simulated time, about 26 minutes alone on
+  the machine.
+* **Launch phase and threshold margin.** `make -j4 phase` gives 1 enabled against 8 disabled at
+  each of the eight launch phases at tt, and `make vth` at ss_cold gives 2 against 9 with VTH 4 mV
+  low and 1 against 6 with VTH 4 mV high, drops of 7 and 5 (testmode bench, extracted core, tree
+  of 73bcc06 before the power-on detector, ten runs sharing the machine).
+
 Sequencer
 ---------
 
-The sequencer's own bench (tb/dr_seq_tb.sv) runs in Icarus against a rail model that rings a set
-number of times above VTH, one ring-back every 8.3 ns, sampled by two comparator models on
-opposite clock edges with the decision delays of cmp_block at 5 mV (0.41 ns at ff_hot, 0.77 ns at
-ss_hot). A comparator model's output is unknown from its deciding edge until the delay has passed,
-so an early capture shows as an unknown COUNT. tb/run_seq.py runs it and the reset test.
+The sequencer (rtl/dr_seq.sv) owns the step. A rising START, seen while the sequencer is idle,
+clears DONE and COUNT and arms a request, which launches once the synchronised TEST and READY are
+both high and is withdrawn if START falls first. The window runs WINDOW = 100 cycles, with
+STEP = CODE for STEP_CYCLES = 50 of them from the first counted sample, so the count holds the
+step's leading ring and the ring of its release. After DONE, while START, TEST and READY stay high,
+STEP returns to the launched code until START falls. A window whose TEST or READY falls ends with
+STEP low and no DONE. RST_N passes a two-flop synchroniser, and START's two stages and edge register
+read as START high after a reset, so only an edge after reset launches.
+
+=====================================  ======================================
+Event                                  Time
+=====================================  ======================================
+START edge at the pin to STEP rising   6 or 7 clock edges (12.9 ns in the bench)
+STEP on                                exactly 50 cycles (100 ns)
+First counted sample                   cmp0's at the edge that raises STEP
+DONE, with the final COUNT             WINDOW + 5 cycles (210 ns) after STEP rises
+TEST, READY or START falling to STEP   5 clock edges
+=====================================  ======================================
+
+Each comparator output is captured a whole period after its deciding edge, on the next edge of the
+same kind, because its SR latch holds the decision until the next one. cmp1's sample reaches the
+rising-edge logic through a latch open while CLK is high. A 7-bit LFSR times the window, and the
+count is a 15-bit thermometer that saturates at 15 by itself.
+
+The sequencer's own bench (tb/dr_seq_tb.sv) runs in Icarus against a rail model that rings at
+120 MHz from the STEP that the sequencer fires, sampled by two comparator models with the slowest
+(0.84 ns, ss_hot) and fastest (0.32 ns, ff_hot) decisions of cmp_block at 1 mV and 100 mV. It has
+31 cases: 15 count and saturation cases, and one each for a START refused for TEST or READY, a
+START withdrawn, a one-cycle START, START widths of 1 to 40 ns, the hold after DONE, TEST or READY
+falling mid-window, a reset with START high and low, a START edge inside a window and a second
+window. tb/run_seq.py runs it and the reset test. The bench was also run against 16 broken copies
+of the RTL, and 15 of them fail it (the one that passes is the reset gap below).
 
 * **Every case passed on a broken bench.** A conditional expression on strings fails at run time
   in vvp: it prints "%load/v error" on stderr, exits 0 and leaves every miss empty. The cases
@@ -406,37 +447,42 @@ so an early capture shows as an unknown COUNT. tb/run_seq.py runs it and the res
   and the misses are collected in one string of the bench.
 * **Relative run folder.** A relative $SIGNOFF_DIR broke the vvp run, which starts inside the run
   folder. The runner makes the path absolute.
-* **Off-by-one window not seen.** A copy with LAST = WINDOW + LATENCY passes the bench, because
-  the window check accepts DONE 100 to 104 cycles after STEP and every ring ends well inside the
-  window. The planted fault is therefore the counter counting both edges of the stream.
-* **Unknown inputs in reset.** With X on the inputs Icarus takes the else branch of the launch
-  test, so the reset test reads no unknown output on this RTL; a copy with COUNT left out of the
-  reset gives 12 unknown bits.
-* **RST_N is not synchronised.** Its release is harmless at any phase only while START is low.
-  Open, with the sequencer's rework.
+* **Stale result and a step as long as START.** The first RTL launched only on a START edge with
+  TEST and READY already high, left DONE and COUNT from the last window after a refused START, and
+  kept STEP on for as long as START stayed high, so a one-cycle START returned COUNT 0. A reset
+  released with START high fired a window, because START's synchroniser reset to 0. All three were
+  listed misses of the bench until the rework above.
+* **A one-cycle START was withdrawn before launching.** Launch now takes priority over withdrawal.
+* **The reset test holds X for six edges only.** With X held on the inputs, COUNT and DONE turn
+  unknown after about ten cycles, so the test reads every output six edges after reset. Open.
+* **An off-by-one window is hard to see.** The rings end well inside the window, so a window one
+  cycle long or short changes no count; the window-edge case checks the DONE cycle instead.
 
-The stock OpenROAD flow (flow/) takes dr_seq to a routed block of 64 by 64 um with 232 cells, 34
-of them flops, and times it at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95, one corner a session,
-with the routed netlist's parasitics and a 5% derate.
+The stock OpenROAD flow (flow/) takes dr_seq to a routed block of 208 cells, 75 of them flops and
+one latch, and times it at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95, one corner a session, with
+the routed netlist's parasitics and a 5% derate. The comparator input delays count from CLK at the
+macro's pin, where the comparators take it: at most 0.84 ns (1.00 ns for cmp1 behind its clock
+inverter), and at least the fastest decision at the analog corner of the same process.
 
 * **Slow cells at ss.** Synthesis maps against the typical Liberty, where three or four pfets in
-  series cost little, and the first run had -1.6 ns of setup slack at ss_n40C_1v60 (or4_4 1.55 ns
-  in the path, the set flop dfstp_1 1.35 ns from clock to Q). Emptying the adder map and keeping
-  those families and the set flops out took it to -0.79 ns. Synthesis against the cold Liberty
-  (-0.98 ns), a longer list of slow cells (-0.86 ns) and a denser floorplan (-0.96 ns) did not help.
-* **Repair stalls near -0.8 ns.** At 1.60 V the slow Liberty gives the flops 0.6 to 1.0 ns from
-  clock to Q and 0.26 to 0.34 ns of setup, which leaves about 0.8 ns of the 2 ns period for logic.
-  The count enable from active and the cycle compare takes five gates. A registered count enable,
-  a pre-decoded window end, and the comparators captured later by a measured delay are the RTL's
-  remedy. Open (row seq_setup).
-* **Comparator captures.** cmp0's path is the 0.77 ns decision, a 0.19 to 0.22 ns input buffer and
-  the falling-edge flop's 0.35 to 0.44 ns setup against a 1.0 ns half period, -0.47 ns at the cold
-  corner; cmp1 misses by 0.45 ns. The falling-to-rising transfer of cmp0's sample misses by 0.15 ns
-  at the cold corner too. The inverter that makes cmp1's clock (cells/dipless_rail.spice) adds a
-  delay that cmp_block's 0.77 ns does not hold.
-* **Removal on RST_N.** The removal check on the asynchronous reset missed by 0.28 ns at the cold
-  corner. Hold and removal from START, TEST, READY and RST_N are not timed, since these inputs are
-  asynchronous and pass through synchronisers (RST_N excepted, above); their setup bound stays.
+  series cost little. Four stems in the slow-cell list matched no cell, so a2111o (1.0 ns) reached
+  the count path. The list now names those families and the or2, or2b, or3b, or4b and nor4b cells.
+* **Two gates a register.** At ss_n40C_1v60 a flop takes 0.8 ns from clock to Q and 0.35 ns of
+  setup, which leaves about two inverting gates in the 2 ns period. The first RTL's count enable
+  and cycle compare took five gates (-0.79 ns). The decodes that end the step and the window are
+  now registered in three parts a cycle ahead, and COUNT's binary value is registered from the
+  thermometer.
+* **Comparator captures half a period later.** The 0.77 ns decision, the input buffer and the
+  falling-edge flop's setup missed a 1.0 ns half period by up to 0.47 ns, and cmp1's clock inverter
+  adds 0.16 ns that cmp_block did not hold. The whole-period capture leaves 0.38 ns of setup slack
+  on cmp0's capture and 1.08 ns on cmp1's at ss_n40C_1v60 (flow bench on the tree of cff829d),
+  and a flop in place of cmp1's latch would need 1.1 ns inside half a period.
+* **Set flops.** The library's set flops are slow and left tie cells and unused outputs without
+  parasitics, which stopped the flow. START's synchroniser stores START inverted and resets to 0.
+* **Hold on the cmp1 capture.** Mixing ff_hot's decision with the slow clock tree gave -0.16 ns.
+  Each Liberty corner now takes the fastest decision of the analog corners of its own process.
+  There is no analog corner at -40 C, where the comparator is about 0.02 to 0.03 ns faster by the
+  trend from ss_hot to ss_cold, inside the 0.12 ns hold slack.
 * **STEP loads.** dr_step's STEP inputs load 4.9 fF (STEP0) to 37 fF (STEP3), measured as gate
   charge at tt; the SDC loads them with that plus 10 fF of wire.
 
@@ -561,6 +607,37 @@ both blocks extracted (capacitance only) unless an entry says schematic.
   about 2 us after the edge. The bench row therefore takes I1q with EN high from the operating
   point. The slow return is the servo's, and is open.
 
+Current density of the shunt's straps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table takes M1's current through dr_od's drawn straps (layout/dr_od.tcl, cut counts read from
+build/gds/dr_od.gds with KLayout) at a 20 mA ring-back peak and at 32 mA, the most that the stuck
+power-up state held from VDD (powerup bench at ff_hot before the power-on detector, extracted
+core). Each of
+M1's 50 drain contacts has one via1 and two mcon cuts and an m2 stub 0.26 um wide to the VDD rail;
+its 52 source contacts have the same to the VSS rail. Both rails are 4 um of m2, and the whole
+current passes each rail at the pin end. The limits are the kit's DC averages at 90 C (standard
+cell LEF); at 100 C they are lower.
+
+====================  ==========  =============  ===============  ===============
+Path                  Drawn       DC limit       20 mA peak       32 mA DC
+====================  ==========  =============  ===============  ===============
+Drain or source via1  1 cut       0.29 mA        0.40 mA          0.64 mA
+Drain or source mcon  2 cuts      0.72 mA        0.40 mA          0.64 mA
+m2 stub               0.26 um     0.73 mA        0.40 mA          0.64 mA
+VDD and VSS rails     4 um m2     11.2 mA        20 mA            32 mA
+====================  ==========  =============  ===============  ===============
+
+* A 20 mA ring-back lasts about 4 ns a period and decays in about 21 ns, so its average over any
+  microsecond is a small fraction of the DC limits. Its peak is within the m2 RMS limit
+  (6.1 mA/um, 24.4 mA for a rail), and the via1 cuts carry 1.4 times the DC figure at the peak,
+  for which the kit gives no RMS limit.
+* At 32 mA DC every via1 carries 2.2 times its limit and each rail 2.9 times. The power-on
+  detector removes that state, since the shunt is now clamped off until the wake has run. The
+  drawing still needs two or more via1 cuts a contact and the rails strapped on m3 and m4, so that
+  it carries the largest current that any fault of the bias could hold. That is the redrawn core's
+  work.
+
 Benches
 -------
 
@@ -638,6 +715,52 @@ Benches
   fea563e with an empty HOME took 1201 s (20.0 minutes), with 1077 s in the spec check and 114 s in
   the faults check, on a machine with nothing else running. Earlier runs, without these benches,
   took 28 to 32 minutes, so the margin to 30 minutes depends on the machine's speed that day.
+
+Power-up
+--------
+
+* **Stuck after a ramp with EN tied to VDD.** Both rails ramped from 0 in 1 us with EN tied to VDD
+  through 1 kohm left node A at 1.52 V (ss_cold) to 1.61 V (ff_hot), with 19.1, 21.0, 27.6 and
+  32.1 mA from both rails at ss_hot, ss_cold, tt and ff_hot, the same in all three supply orders
+  (powerup bench, extracted core, the circuit of 9be69e6). Traced at tt on the schematic: EN rises with
+  VDD, so ENN never leaves VSS and the delayed copies D1 to D3 never rise. No wake pulse runs, ENB
+  falls as soon as the logic has a supply, and READY rises with VDD. VBN's pre-charge never runs,
+  so VBN starts at 0 V and M3 sinks nothing, while VBP follows its replica and M4's idle current
+  has only M2 to flow into. M2 lifts node A to 1.59 V, and M1 draws a hundred times M2's current.
+  The servo sees AF at 1.59 V against VREF's 0.65 V and drives VBN up, but its slow output (a
+  100 nA tail through 1:19 mirrors) slews VBN at only 25 mV/us at tt and 8 mV/us at ss_cold.
+* **No second stable state in the servo.** An 80 us record of one copy (schematic) shows node A
+  back at its settled 0.650 V about 40 us after the ramp at tt. At ss_cold node A is still at
+  1.51 V after 80 us, with VBN at 0.66 V of its 0.97 V and still rising. The stuck state is a slew
+  of the servo, not a second balance, but it lasts from 40 us to well over 80 us.
+* **Fix: a power-on detector in the enable path.** dr_por passes EN to dr_bias and dr_ud as
+  ENQ = EN and POK, where POK rises about 300 ns after VDD rises through the detector's trip. With
+  EN tied high, ENQ then rises once VDD is valid, so the wake sequence runs. While POK is low, ENB
+  holds node A at VSS, so the shunt draws nothing before the wake. The detector compares the
+  voltage that a stack of two long nfet diodes needs to carry a copy of a 30 to 40 nA
+  self-biased reference with VDD, and a boost current that is on only while POK is low gives the
+  hysteresis. A current-starved ramp on about 50 fF of MIM times the wake. The por_block bench
+  gives a rising trip of 1.19 to 1.40 V (ff_hot to ss_cold; worst of 20 mismatch samples at
+  ss_cold 1.43 V), 69 to 96 mV of hysteresis, 288 to 585 ns from the trip to POK, POK held
+  through a 20 ns dip 0.2 V under the falling trip, ENQ 0.14 to 0.24 ns behind EN and 0.09 to
+  0.19 uA from VDD (schematic, four corners).
+* **Detector locked by its own start-up.** A version whose start-up feed was switched by POK had
+  a second operating point with the start-up half on, the delay capacitor held at 0.71 V and POK
+  low, so a macro copy started from its operating point stayed disabled (powerup bench, tt). The
+  feed is now switched by the delay capacitor itself, and every bench that starts from an
+  operating point finds POK high.
+* **Power-up after the fix.** The stuck state is gone in every supply order: 0.77 mA and node A
+  2.5 mV from the settled copy at tt, 3 us after the last ramp (powerup bench, extracted core). At
+  ss_cold, and at ss_hot and ff_hot with VDDIO up first, node A is still 22 to 178 mV off then,
+  with up to 2.1 mA. The wake runs about 300 ns after the trip, and with a low trip (1.19 V at
+  ff_hot) that is before a 1 us ramp has ended, so the pre-charge lands VBN 61 mV low (ff_hot,
+  VDDIO first), and the servo's slow phase walks it in over about 4 us (node A within 1 mV 6 us
+  into a 12 us record). This is the slow settle of the bias_startup row, and it stays open.
+* **Sequencing windows inside the detector's delay.** The sequencing bench read its EN-low
+  currents 200 to 250 ns after a 100 ns ramp, inside the detector's delay, and read 14 to 26 uA
+  from VDD with VDDIO absent. Read after the delay, the same current is under 2 uA except at
+  ff_hot (2.6 uA). The bench now raises EN at 800 ns and reads each window after the delay; the
+  start-up bench raises EN at 800 ns for the same reason.
 
 Stability and start-up
 ----------------------
