@@ -78,6 +78,11 @@ Rstep2 step2_out step2 500
 Rstep1 step1_out step1 500
 Rstep0 step0_out step0 500
 
+* The detector's Schmitt triggers and its nA nodes keep this deck's operating point from
+* converging (gmin and source stepping fail at ss_cold), so it is started in the state that a
+* settled supply leaves.
+.nodeset v(xmacro.xpor.pok)={vdd} v(xmacro.xpor.valid)={vdd} v(xmacro.xpor.ramp)={vdd}
++ v(xmacro.xpor.kick)=0 v(xmacro.xpor.waiting)=0 v(xmacro.xpor.invalid)=0 v(xmacro.enq)={vdd}
 .options klu
 .tran 20p 2000n 0 100p
 .control

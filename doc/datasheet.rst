@@ -21,7 +21,7 @@ Block diagram
         VDD rail (250 pF decap, lane) ─┼───────────────┬─────────── VDDIO ──────┤
                                        │               │                        │
   IBIAS ─►┌─────────┐  VBP VBN ENB ┌────┴─────┐   ┌────┴─────┐ source device    │
-  EN ────►│ dr_bias ├─────────────►│  dr_od   │   │  dr_ud   │◄─────────────────┘
+  EN ─POR►│ dr_bias ├─────────────►│  dr_od   │   │  dr_ud   │◄─────────────────┘
   TEST ──►│ replica │◄──── ASENSE ─┤ M4 M3 M2 │   │ (folded) │
           │ + servo ├── VFL ──────►│ M1 shunt │   │          │
           │         ├── VBPU VBNU ─────────────────►│          │
@@ -41,6 +41,10 @@ Block diagram
 
    * - Block
      - Function
+   * - dr_por
+     - Power-on detector in the enable path: ENQ = EN and POK, where POK rises about 300 ns after
+       VDD passes a trip of 1.19 to 1.40 V, with 69 to 96 mV of hysteresis and a 20 ns filter.
+       The wake therefore runs with EN tied to VDD, and a brown-out runs it again.
    * - dr_od
      - Overshoot damper. M4 (pfet, gate held at VBP) turns a rail rise into current on node A, M3
        sinks most of it, and the diode M2 runs at a few uA, so the gain is K = gm4/gm2. The shunt
@@ -59,8 +63,8 @@ Block diagram
      - StrongARM comparator with a static preamplifier. Two instances sample the rail against VTH
        on opposite clock edges, every 1 ns.
    * - dr_seq
-     - Test sequencer (SystemVerilog): fires the step and counts rising crossings in a 200 ns
-       window.
+     - Test sequencer (SystemVerilog): fires the step for 100 ns and counts rising crossings in a
+       200 ns window.
 
 Pins
 ----
@@ -83,7 +87,7 @@ Pins
      - ground
    * - EN
      - in
-     - damper enable, active high
+     - damper enable, active high; may be tied to VDD
    * - IBIAS
      - in
      - bias current, 10 uA into the pin
@@ -729,18 +733,19 @@ design notes give their causes.
    * - Limit
      - Figure
      - What it means in use
-   * - Power-up with EN already high
-     - 31 to 41 mA from VDD once VDD comes up under a high EN (sequencing bench)
-     - The bias can rest in a second state with node A near VDD. Hold EN low until both supplies
-       are up; dropping EN for 500 ns 2 us after the ramp cleared it at tt on the schematic.
+   * - Power-up settling
+     - node A 22 to 178 mV from its settled value and up to 2.1 mA 3 us after the last ramp at
+       ss_cold, ss_hot and ff_hot, against 20 mV and 1.0 mA (powerup bench)
+     - The stuck state of the first drawn core is gone, but after a power-up wake the servo takes
+       about 4 us at ff_hot and longer at ss_cold to bring the idle in.
    * - Start-up
-     - node A settles 278 to 300 ns after EN, against 40 ns; READY rises 29 to 48 ns after EN
+     - node A settles more than 300 ns after EN, against 40 ns; READY rises 30 to 165 ns after EN
      - READY does not yet mean settled.
    * - Wake cut at ss_cold
-     - 26.9% with the step 40 ns after EN, against 27%
+     - 26.6% with the step 40 ns after EN, against 27%
      - A lane that wakes 40 ns after EN is damped a little less than the limit at 0 C.
    * - Enable disturbance
-     - 5.8 to 15.1 mV, against 5 mV
+     - 6.0 mV at ss_cold, up to 15.1 mV at ff_hot, against 5 mV
      - EN rising rings the rail by up to 15 mV at ff_hot.
    * - Shunt current at +40 mV
      - 7.48 mA at ss_hot, against 8 mA
@@ -748,22 +753,13 @@ design notes give their causes.
    * - Undershoot damper
      - 1.04 to 1.72 mA at -40 mV, against 2 mA; negative peak cut 5 to 8% (stretch 15%)
      - The dip is barely damped.
-   * - Test-mode count
-     - drop of 1 at ss_cold (count 2 with EN low), against 2
-     - A good die can fail the test at the slow cold corner.
    * - Comparator offset
      - sigma 1.28 mV over 20 samples, against 1 mV
      -
-   * - Sequencer timing
-     - setup slack -0.79 ns at ss_n40C_1v60 and -0.69 ns at ss_100C_1v60, routed
-     - The 500 MHz test clock is not timed clean at the slow corners.
-   * - Sequencer behaviour
-     - a START refused for TEST or READY leaves DONE and COUNT from the last window; a reset
-       with START held fires a window
-     - The tester must clear START before a reset and read COUNT only after a fresh DONE.
    * - Supply sequencing
-     - 4.0 to 6.3 uA from VDD with VDDIO absent and EN low; 9 to 19 uA from VDDIO or into VDD
-       with VDD absent at the hot corners; against 2 uA
+     - 2.6 uA from VDD with VDDIO absent and EN low at ff_hot; 2 to 10 uA from VDDIO or into VDD
+       with VDD absent at the hot corners; against 2 uA. At ss_cold the enabled current is 1.1 to
+       1.6 mA 1.15 us after a missing rail returns, against 1.0 mA
      -
    * - Idle current of the drawn bias
      - I1q 141.6 uA at ff_hot, against 150 to 200 uA

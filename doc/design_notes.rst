@@ -394,9 +394,14 @@ release's ring are from the first program, whose step lasted as long as START.
   release, whose first excursion is upward. The tester program now holds START after the first
   window, so the sequencer holds the step on, and reads SENSE through a 20 pF tester channel 1 us
   later, five time constants. At ss_cold the windows give 2 enabled against 8 disabled, a drop of
-  6, and SENSE reads 0.17 mV above the die rail (testmode bench, extracted core, tree of bfde584
-  before the power-on detector). A corner runs 2 us of simulated time, about 26 minutes alone on
-  the machine.
+  6, and SENSE reads 0.17 mV above the die rail (testmode bench, extracted core, the tree just
+  before bfde584 with SENSE read 20 ns earlier, before the power-on detector). A corner runs 2 us
+  of simulated time, about 26 minutes alone on the machine.
+* **No operating point with the detector.** In CI's run of 18aa107 the testmode deck found no
+  operating point at ss_cold and ss_hot: gmin and source stepping failed, and the transient
+  stopped at its first step, so no count was printed. The other benches that start from an
+  operating point converged. The deck now gives the detector's nodes a nodeset in the state that
+  a settled supply leaves.
 * **Launch phase and threshold margin.** `make -j4 phase` gives 1 enabled against 8 disabled at
   each of the eight launch phases at tt, and `make vth` at ss_cold gives 2 against 9 with VTH 4 mV
   low and 1 against 6 with VTH 4 mV high, drops of 7 and 5 (testmode bench, extracted core, tree
@@ -756,6 +761,9 @@ Power-up
   ff_hot) that is before a 1 us ramp has ended, so the pre-charge lands VBN 61 mV low (ff_hot,
   VDDIO first), and the servo's slow phase walks it in over about 4 us (node A within 1 mV 6 us
   into a 12 us record). This is the slow settle of the bias_startup row, and it stays open.
+* **100 us ramp not finished.** `make powerup-slow` at tt (tree of 18aa107, run beside CI at low
+  priority) did not finish within signoff's 30 minutes for one simulation, so it gave no figure.
+  The other corners were not run. The 100 us ramp is open.
 * **Sequencing windows inside the detector's delay.** The sequencing bench read its EN-low
   currents 200 to 250 ns after a 100 ns ramp, inside the detector's delay, and read 14 to 26 uA
   from VDD with VDDIO absent. Read after the delay, the same current is under 2 uA except at

@@ -280,9 +280,10 @@ Review of the drawn core
 
 The tree with dr_od and dr_bias drawn was run as a new user would: a clean clone's CI, step runs
 at ss_cold and ff_hot with node A plotted, a power-up run with EN tied to VDD, held-out cases on
-the extracted core, and readings of the layout, the sequencer and the repository. The repairs of
-the D, L, Q and N findings belong to the rework of power-up and test mode and to the redrawn core;
-until then each stands with the run that shows it.
+the extracted core, and readings of the layout, the sequencer and the repository. D1 to D3, L3,
+and the Q and N findings are repaired by the power-on detector, the sequencer that owns its step
+and the test-mode program; D4 to D7 and the other L findings belong to the redrawn core, and each
+stands with the run that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -297,22 +298,28 @@ until then each stands with the run that shows it.
      - Both rails ramped from 0 with EN tied to VDD: the macro settles with node A at 1.52 to
        1.61 V and 21 to 29 mA in the shunt, because the wake sequence runs only on an EN edge.
      - serious
-     - Planned: a power-on condition in the enable path and a servo with no second stable state.
-     - sequencing bench, row seq_nocore_up (31 to 41 mA in the CI run of fea563e, pending); the
-       power-up bench is not built yet. The noise deck refuses an operating point with node A in that state.
+     - A power-on detector (dr_por) in the enable path runs the wake once VDD is valid under a
+       high EN; the servo was shown to have no second balance, only a slew of 40 us to over
+       80 us (design notes, Power-up).
+     - powerup bench at every corner and supply order (rows powerup_iq and powerup_node_a). The
+       stuck state is gone, but node A is still 22 to 178 mV off 3 us after the ramp at
+       ss_cold, ss_hot and ff_hot (pending); seq_nocore_up and seq_noio_up are pending at ss_cold
+       for the same cause.
    * - D2
      - Test mode at ss_cold counts only the leading ring, with 3.7 mV of margin, so the drop is 1.
      - serious
-     - Planned: the sequencer fires the step as a pulse inside the window, so the release's ring is
-       counted too.
-     - testmode at every corner (ring_count 1 and count_off_min 2 at ss_cold in the CI run of
-       fea563e, pending).
+     - The sequencer fires the step for 100 ns inside the window, so the release's ring is counted
+       too, and VTH is set from SENSE read in the step hold.
+     - testmode at every corner (ring_count and the project's count_drop_margin, at least 3); at
+       ss_cold 2 enabled against 8 disabled before the detector; `make vth` gives drops of 7
+       and 5 with VTH 4 mV low and high at ss_cold (design notes, Test mode).
    * - D3
      - ud_loop_pm prints 180 from the idle point alone.
      - serious
-     - Planned: the peak-current point of the undershoot loop, once its filter and servo sit in a
-       block apart.
-     - stab bench; the row still reads the idle point only.
+     - The stab bench holds a copy of dr_ud at its idle sense gate and servo output, 40 mV below
+       the idle rail, and ud_pm_deg is the worse of the two points.
+     - stab at every corner: 53.1 to 60.7 degrees at the peak point (schematic dr_ud, single-bench
+       runs of 3683264).
    * - D4
      - Node A falls 420 to 580 mV under its idle in the leading dip and peaks after the first
        ring-back, which is cut 33% at ff_hot.
@@ -350,8 +357,10 @@ until then each stands with the run that shows it.
    * - L3
      - In the stuck state of D1 each shunt drain contact's via1 carries 0.62 mA against 0.29 mA.
      - serious
-     - Planned: D1 first, then two vias a contact and upper-metal rails.
-     - Not built yet.
+     - Planned: two vias a contact and upper-metal rails, with the redrawn core. The power-on
+       detector removes the DC state.
+     - Current-density table in the design notes (Layout): via1 at 1.4 times its DC figure at a
+       20 mA peak, 2.2 times at 32 mA.
    * - L4
      - VBN and AF run beside the enable nets unshielded, so each wake edge couples onto them.
      - serious
@@ -367,30 +376,33 @@ until then each stands with the run that shows it.
      - START while READY or TEST is low launches nothing and leaves DONE and COUNT from the last
        window.
      - serious
-     - Planned: a rising START clears DONE and waits for TEST and READY.
-     - seq bench, cases no_test_stale_result and no_ready_stale_result (listed misses in the CI
-       run of fea563e, row seq_bench pending).
+     - A rising START clears DONE and COUNT and waits for TEST and READY; a START that falls first
+       withdraws the request.
+     - seq bench, cases of their own for a START refused for TEST and for READY and a withdrawn
+       START (row seq_bench).
    * - Q2
      - The step lasts as long as START, so a short START returns a count of a rail that never rang.
      - serious
-     - Planned: the sequencer owns the step's length.
-     - Not a case of the seq bench yet.
+     - The sequencer owns the step: 50 cycles from the first counted sample.
+     - seq bench: a one-cycle START and START widths of 1 to 40 ns give the same count.
    * - Q3
      - A reset with START held re-fires the step; TEST or EN falling mid-window still returns DONE.
      - serious
-     - Planned: START's synchroniser and edge register reset to 1; a window whose TEST or READY
-       falls ends without DONE.
-     - seq bench, case reset_with_start_held (listed miss); the mid-window fall is not a case yet.
+     - START's synchroniser and edge register read as high after reset; a window whose TEST or
+       READY falls ends with STEP low and no DONE.
+     - seq bench: reset with START high and low, TEST and READY falling mid-window.
    * - Q4
      - At ss_hot the falling decision and the capture flop's setup exceed the half period.
      - serious
-     - Planned: capture later by a measured delay.
-     - flow bench: the comparator captures miss setup by 0.29 to 0.47 ns at the slow Liberty
-       corners with the 0.77 ns decision (CI run of fea563e, row seq_setup, pending).
+     - Each comparator output is captured a whole period after its deciding edge, which its SR
+       latch allows; the flow times it with the 1 mV decisions of cmp_block (0.32 to 0.84 ns).
+     - cmp_block prints decision_1mv_ns on both edges; flow bench (rows seq_setup and seq_hold);
+       testmode's bridges carry the capture setup of 0.36 ns.
    * - N1
      - `make step` did not build the layouts that it simulates.
      - moderate
-     - `make step` now depends on `make layout`, and draws its run under build/step.
+     - `make step` depends on `make layout`, draws its run under build/step and prints where
+       its figures and picture are.
      - Makefile.
    * - N2
      - The README gave no set-up.
@@ -405,15 +417,10 @@ until then each stands with the run that shows it.
    * - N4
      - Device comments record design history, and some figures appear twice and disagree.
      - moderate
-     - Planned with the redrawn core.
-     - Not done yet.
-
-Review of the repair plan
--------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 35 8 30 22
+     - Device comments of the new and changed blocks give the reason for a size; history is in
+       the design notes.
+     - Reading of cells/dr_por.spice and the changed benches; the comments of the older blocks are
+       the redrawn core's work.
 
    * - Id
      - Failing case
@@ -424,24 +431,28 @@ Review of the repair plan
      - A power-on trip above about 1.51 V fires on a lane's dip; one that waits for 1.62 V never
        trips at the slow corners.
      - serious
-     - Planned: trip at no more than 1.45 V, 50 mV of hysteresis, 20 ns of filter, the wake about
-       300 ns after the trip, READY cleared only by a trip.
-     - Not built yet.
+     - Trip 1.19 to 1.40 V (1.43 V worst of 20 mismatch samples at ss_cold), 69 to 96 mV of
+       hysteresis, a 20 ns dip held, the wake 288 to 585 ns after the trip; READY falls only
+       with ENQ.
+     - por_block at every corner; step and wake at ss_cold print READY through the step (rows
+       ready_through_step and ready_through_wake).
    * - P8
      - With the sequencer owning the step, a 20 pF tester channel on SENSE has no time to settle.
      - serious
-     - Planned: STEP held after DONE while START stays high; SENSE loaded with 20 pF in the bench.
-     - Not built yet.
+     - STEP held after DONE while START stays high; the bench loads SENSE with 20 pF and reads it
+       1 us into the hold.
+     - testmode at every corner (sense_error_mv 0.17 mV at ss_cold before the detector).
    * - P9
      - A power-up row of 0.4 to 1.0 mA passes a shunt that never woke.
      - serious
-     - Planned: node A within 20 mV of a settled copy, each rail printed.
-     - Not built yet.
+     - Node A within 20 mV of a settled copy, each rail printed.
+     - powerup bench (row powerup_node_a, pending at three corners).
    * - P10
      - Any count of a decaying ring has one peak near VTH, so each count is uncertain by one.
      - serious
-     - Planned: a drop of at least 3 at every corner, and at least 2 with VTH moved 4 mV at ss_cold.
-     - Not built yet.
+     - A drop of at least 3 at every corner (count_drop_margin), and VTH moved 4 mV either way at
+       ss_cold in `make vth`.
+     - testmode; `make vth` (drops of 7 and 5 at ss_cold).
    * - P11
      - A floor within 150 mV of node A's idle needs 4 to 22 times M2's current.
      - serious
@@ -450,5 +461,5 @@ Review of the repair plan
    * - P12
      - An edge register left at 0 by reset sees a rising START on the first clock.
      - moderate
-     - Planned: the edge register resets to 1 as well.
-     - seq bench, case reset_with_start_held shows the re-fire.
+     - The edge register reads as high after reset too.
+     - seq bench, reset with START high and with START low.

@@ -16,7 +16,7 @@ that the damper works.
         VDD rail (250 pF decap, lane) ─┼───────────────┬─────────── VDDIO ──────┤
                                        │               │                        │
   IBIAS ─►┌─────────┐  VBP VBN ENB ┌────┴─────┐   ┌────┴─────┐ source device    │
-  EN ────►│ dr_bias ├─────────────►│  dr_od   │   │  dr_ud   │◄─────────────────┘
+  EN ─POR►│ dr_bias ├─────────────►│  dr_od   │   │  dr_ud   │◄─────────────────┘
   TEST ──►│ replica │◄──── ASENSE ─┤ M4 M3 M2 │   │ (folded) │
           │ + servo ├── VFL ──────►│ M1 shunt │   │          │
           │         ├── VBPU VBNU ─────────────────►│          │
@@ -31,13 +31,21 @@ that the damper works.
   rail ── 10 kohm ──► SENSE
 ```
 
+POR is dr_por, the power-on detector: it passes EN to dr_bias and dr_ud once VDD has been valid
+for about 300 ns, so the damper wakes with EN tied to VDD.
+
 ## Results
 
 The figures below are from one `signoff run` of signoff/dipless_rail.toml in which dr_od and
 dr_bias are their drawn layouts, extracted (capacitance only), and dr_ud, dr_step and dr_cmp are
 schematics with estimated wire loads. The mismatch rows are 20 fixed-seed samples at tt. The
 run is CI's on a clean clone of fea563e (`.ci/run`, 20.0 minutes on 8 cores with an empty HOME;
-the spec check took 1077 s). doc/datasheet.rst has every row of the same run.
+the spec check took 1077 s). doc/datasheet.rst has every row of the same run. The power-on
+detector, the sequencer that owns its step and the new test-mode program came later; their
+figures, from single-bench runs, are in the section after the tables, and the rows of this table
+that they change are marked there. CI's run of 18aa107 found no operating point for the testmode
+deck at ss_cold and ss_hot, which the deck's nodeset now gives; no clean-clone CI of the tree
+with that nodeset has run yet.
 
 | Corner | Process | VDD | VDDIO | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -55,29 +63,26 @@ Rows of the specification:
 | Enabled quiescent current | at most 1.0 mA | 0.758 mA | | | | quiescent | met |
 | Disabled leakage | at most 2 uA | | | | 1.40 uA | leakage | met |
 | Peak cut, step 40 ns after EN | at least 27% | | 26.9% | | | wake | not met |
-| Test-mode count drop | at least 2 | 3 | 1 | 2 | 2 | testmode | not met |
+| Test-mode count drop | at least 2 | 3 | 1 | 2 | 2 | testmode | superseded, see below |
 | Peak cut under mismatch, worst of 20 | at least 30% | 70.6% | | | | step | met |
 | Quiescent current under mismatch, worst of 20 | at most 1.0 mA | 0.824 mA | | | | quiescent | met |
-| OD loop margin, worse of idle and peak | at least 45 deg | 55.2 | 55.0 | 54.6 | 57.0 | stab | met |
-| UD loop margin | at least 45 deg | 180 | 180 | 180 | 180 | stab | met (idle only) |
+| OD loop margin, worse of idle and peak | at least 45 deg | 55.2 | 55.0 | 54.6 | 57.0 | stab | superseded, see below |
+| UD loop margin | at least 45 deg | 180 | 180 | 180 | 180 | stab | superseded, see below |
 | Servo loop margin | at least 45 deg | 57.3 | 64.8 | 63.6 | 62.6 | stab | met |
 | Bias start-up to 10 mV | at most 40 ns | 278 ns | 300 ns | 300 ns | 300 ns | startup | not met |
 | Negative peak cut (stretch) | at least 15% | 7.4% | 7.7% | 5.4% | 5.4% | step | not met |
 | Model's positive peak against the transistors | at most 10% | 1.82% | 1.36% | 2.29% | 1.17% | model | met |
 | Added rail noise, estimate from .noise (stretch) | at most 1000 uV | 19.2 uV | 17.6 uV | 16.8 uV | 17.5 uV | model | met |
-| Sequencer bench failures (Icarus) | 0 | 3 | | | | seq | not met |
+| Sequencer bench failures (Icarus) | 0 | 3 | | | | seq | superseded, see below |
 | Sequencer outputs unknown after reset (Icarus) | 0 | 0 | | | | seq | met |
-| Sequencer setup slack, slow corners, 5% derate | at least 0 ns | -0.79 ns | | | | flow | not met |
+| Sequencer setup slack, slow corners, 5% derate | at least 0 ns | -0.79 ns | | | | flow | superseded, see below |
 | Sequencer hold slack, every corner, 5% derate | at least 0 ns | 0.198 ns | | | | flow | met |
 | Sequencer routing and DRC violations | 0 | 0 | | | | flow | met |
 
-A UD margin of 180 means that the undershoot loop's gain stays under 1 at every frequency at idle;
-its peak-current point is not built, because its filter and servo are inside dr_ud. The
-sequencer's rows sit at one corner: the bench runs the RTL, and the flow times the routed block
-at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 itself. Its three bench failures are listed misses
-(a START refused for TEST or READY leaves DONE and COUNT from the last window, twice; a reset with
-START held fires a window), and the setup misses are in the counter's logic and the comparator
-captures; both wait for the sequencer's rework.
+The UD margin of 180 in this run came from the idle point alone; the stab bench now also holds a
+peak-current point of the undershoot damper. The sequencer's rows sit at one corner: the bench
+runs the RTL, and the flow times the routed block at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95
+itself. Both were reworked after this run; see the section below.
 
 Rows of the project's own (the full list is in signoff/dipless_rail.toml; every unmet one is on
 signoff/pending):
@@ -92,8 +97,8 @@ signoff/pending):
 | Step generator full scale | 18.375 to 19.125 mA | 18.93 mA | 18.47 mA | 18.70 mA | 19.07 mA | step_block | met |
 | Comparator offset sigma, 20 samples | at most 1 mV | 1.28 mV | | | | cmp_offset | not met |
 | Comparator decision at 5 mV | at most 0.8 ns | 0.52 ns | 0.74 ns | 0.77 ns | 0.41 ns | cmp_block | met |
-| Count with EN low, code 15 | at least 3 | 3 | 2 | 3 | 3 | testmode | not met |
-| Count with EN high, code 15 | at most 1 | 0 | 1 | 1 | 1 | testmode | met |
+| Count with EN low, code 15 | at least 3 | 3 | 2 | 3 | 3 | testmode | superseded, see below |
+| Count with EN high, code 15 | at most 1 | 0 | 1 | 1 | 1 | testmode | superseded, see below |
 | I1q of the drawn bias alone (dr_bias.toml) | 150 to 200 uA | 152.5 uA | | 177.2 uA | 141.6 uA | bias_block | not met |
 | Model's shunt current at +40 mV | at least 8 mA | 10.5 mA | 8.99 mA | 7.76 mA | 10.2 mA | model_fit | not met |
 | Sequencer's count and saturation cases | 0 misses | 0 | | | | seq | met |
@@ -107,10 +112,9 @@ current from VDD with VDDIO absent and EN low fails at every corner, the three t
 with VDD absent fail at ss_hot and ff_hot, and the two on the current once the missing rail returns
 fail; their figures are on signoff/pending.
 
-In test mode (code 15) the third disabled ring-back peaks 5.1, 3.7, 4.2 and 5.0 mV above VTH at
-tt, ss_cold, ss_hot and ff_hot, and the second enabled one stays 20.3, 20.3, 17.7 and 16.8 mV below
-it. At ss_cold 3.7 mV is not enough for the 1 ns sampling and the comparator's offset, so the
-disabled count is 2.
+In this run's test-mode program (code 15, the step as long as START) the third disabled ring-back
+peaked 3.7 mV above VTH at ss_cold, so the disabled count was 2. The program now counts the
+release's ring too; see the section below.
 
 The raw figures behind the ratios, from the same run (step bench, extracted core):
 
@@ -120,6 +124,36 @@ The raw figures behind the ratios, from the same run (step bench, extracted core
 | ss_cold | 42.0 / 75.0 mV | 85.1 / 92.2 mV | 7.6 / 45.3 ns | -580 mV |
 | ss_hot | 39.6 / 75.0 mV | 87.2 / 92.2 mV | 7.5 / 45.3 ns | -491 mV |
 | ff_hot | 50.2 / 74.9 mV | 87.2 / 92.1 mV | 11.0 / 45.3 ns | -420 mV |
+
+### Power-up, sequencer and test mode
+
+These figures are from `signoff sim` runs of one bench at one corner on the tree of 18aa107 (dr_od
+and dr_bias extracted, dr_por and the other blocks schematic), unless a line names another run.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| Power-up, both rails 3 us after the last ramp, EN tied to VDD (powerup_iq) | at most 1.0 mA | 0.77 mA | 2.10 mA | 0.78 mA | 1.03 mA | not met |
+| Power-up, node A against the settled copy (powerup_node_a) | at most 20 mV | 2.5 mV | 178 mV | 22 mV | 42 mV | not met |
+| Detector's rising trip (por_trip_rise) | at most 1.45 V | 1.30 V | 1.40 V | 1.27 V | 1.19 V | met |
+| Rising trip, worst of 20 mismatch samples (por_trip_rise_mismatch) | at most 1.45 V | | 1.43 V | | | met |
+| Detector's hysteresis (por_hysteresis) | at least 50 mV | 71 mV | 96 mV | 79 mV | 69 mV | met |
+| Trip to POK (por_wake_delay) | 250 to 600 ns | 303 ns | 462 ns | 398 ns | 288 ns | met |
+| EN to ENQ (por_en_delay) | at most 0.3 ns | 0.16 ns | 0.24 ns | 0.24 ns | 0.14 ns | met |
+| Detector's current (por_iq) | at most 0.3 uA | 0.11 uA | 0.09 uA | 0.12 uA | 0.19 uA | met |
+| READY through the step, against the rail (ready_through_step) | at least 90% | | 99.98% | | | met |
+| UD loop margin, worse of idle and peak (ud_loop_pm) | at least 45 deg | 53.1 | 54.9 | 60.7 | 57.7 | met |
+| OD loop margin (od_loop_pm) | at least 45 deg | 59.2 | 59.0 | 58.5 | 60.7 | met |
+
+- Power-up: the stuck state of 19 to 32 mA is gone at every corner and supply order. The rows
+  miss where the wake runs late in the ramp and the servo's slow phase needs about 4 us or more to
+  bring node A in; signoff/pending has the figures and the cause.
+- Sequencer: the seq bench passes all 31 cases with no unknown output after reset, and the flow
+  gives setup slack +0.129 ns (ss_n40C_1v60) and hold slack +0.119 ns with no violation (flow
+  bench on the tree of cff829d).
+- Test mode (count_drop_margin, at least 3, replaces the rows on count_off and count_on): 2
+  enabled against 8 disabled at ss_cold before the detector; 1 against 8 at each of eight launch
+  phases at tt, and drops of 7 and 5 with VTH moved 4 mV low and high at ss_cold (tree of
+  73bcc06, before the detector). The stab rows are from CI's run of 18aa107.
 
 dr_od and dr_bias pass DRC (KLayout and Magic) and LVS in signoff/dr_od.toml and
 signoff/dr_bias.toml, and the planted missing contact in the shunt array is caught by LVS. The
@@ -176,6 +210,8 @@ scripts find scipy):
 | `make -j4 crossings` | each block's shortest bench at the corners that the ranges allow and the signed-off corners miss |
 | `make -j4 sizes` | the model's peaks against the transistor step bench at 5 and 10 mA, every corner |
 | `make -j4 phase` | the test mode at tt with the step launched at eight phases of the clock |
+| `make -j2 vth` | the test mode at ss_cold with VTH moved 4 mV low and 4 mV high |
+| `make -j4 powerup-slow` | the power-up bench with 100 us ramps, every corner |
 
 doc/datasheet.rst is the macro's datasheet. Its plots come from recorded runs through
 doc/plot_step.py (the step bench's waves) and model/plot_table.py (the model bench's tables).
@@ -204,13 +240,13 @@ doc/plot_step.py (the step bench's waves) and model/plot_table.py (the model ben
 | VDD | supply | damped core rail, 1.62 to 1.98 V; supply of every core block |
 | VDDIO | supply | I/O rail, 3.0 to 3.6 V; feeds the undershoot damper |
 | VSS | supply | ground |
-| EN | in | damper enable, active high |
+| EN | in | damper enable, active high; may be tied to VDD, because the power-on detector holds the damper off until about 300 ns after VDD passes its trip |
 | TEST | in | test mode; enables the step generator's bias and the comparators' preamplifiers |
 | IBIAS | in | 10 uA into the pin from the tester or a bias block |
 | CLK | in | comparator and sequencer clock, 500 MHz |
 | VTH | in | comparator threshold, 25 mV above the rail settled with the step on |
 | STEP[3:0] | in | step generator bits, from dr_seq |
-| READY | out | damper settled on, or fully off; to dr_seq |
+| READY | out | damper woken, or fully off; cleared only by EN or the power-on detector; to dr_seq |
 | CMP0, CMP1 | out | comparator decisions on the rising and falling clock edges; to dr_seq |
 | SENSE | out | the die rail through 10 kohm, for the tester to set VTH |
 
