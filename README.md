@@ -150,8 +150,9 @@ and dr_bias extracted, dr_por and the other blocks schematic), unless a line nam
 - Sequencer: the seq bench passes all 31 cases with no unknown output after reset, and the flow
   gives setup slack +0.129 ns (ss_n40C_1v60) and hold slack +0.119 ns with no violation (flow
   bench on the tree of cff829d).
-- Test mode (count_drop_margin, at least 3, replaces the rows on count_off and count_on): 2
-  enabled against 8 disabled at ss_cold before the detector; 1 against 8 at each of eight launch
+- Test mode (count_drop_margin, at least 3, replaces the rows on count_off and count_on): 1
+  enabled against 8 disabled at tt and 2 against 8 at ff_hot in CI's run of 18aa107, where the
+  deck found no operating point at ss_cold and ss_hot; 2 against 8 at ss_cold before the detector; 1 against 8 at each of eight launch
   phases at tt, and drops of 7 and 5 with VTH moved 4 mV low and high at ss_cold (tree of
   73bcc06, before the detector). The stab rows are from CI's run of 18aa107.
 
