@@ -43,9 +43,11 @@ run is CI's on a clean clone of fea563e (`.ci/run`, 20.0 minutes on 8 cores with
 the spec check took 1077 s). doc/datasheet.rst has every row of the same run. The power-on
 detector, the sequencer that owns its step and the new test-mode program came later; their
 figures, from single-bench runs, are in the section after the tables, and the rows of this table
-that they change are marked there. CI's run of 18aa107 found no operating point for the testmode
-deck at ss_cold and ss_hot, which the deck's nodeset now gives; no clean-clone CI of the tree
-with that nodeset has run yet.
+that they change are marked there. CI's clean-clone run of 18aa107 (empty HOME) took 3461 s, 57.7
+minutes on 8 cores shared with other simulation runs, and ended SIGNOFF ERROR: the testmode deck
+found no operating point at ss_cold and ss_hot, so ring_count and count_drop_margin had no value
+there. Every other failing row of that run is on signoff/pending. The deck's nodeset in 8e3ee4c
+gives the detector's nodes their settled state; no clean-clone CI of that tree has run yet.
 
 | Corner | Process | VDD | VDDIO | Temperature | Passives |
 |---|---|---|---|---|---|
