@@ -401,9 +401,9 @@ release's ring are from the first program, whose step lasted as long as START.
   operating point at ss_cold and ss_hot: gmin and source stepping failed, and the transient
   stopped at its first step, so no count was printed. At tt and ff_hot it gave 1 and 2 enabled
   against 8 disabled. The other benches that start from an operating point converged. The deck
-  now gives the detector's nodes a nodeset in the state that a settled supply leaves, which made a
-  30 ns start converge at ss_cold, but the full deck at ss_hot still finds no operating point
-  (single-bench run of 8e3ee4c). Open.
+  now gives the detector's nodes a nodeset in the state that a settled supply leaves. With it the
+  deck runs at ss_cold (2 enabled against 8 disabled, drop 6, SENSE read 0.17 mV above the rail),
+  but at ss_hot it still finds no operating point (single-bench runs of 8e3ee4c). Open.
 * **Launch phase and threshold margin.** `make -j4 phase` gives 1 enabled against 8 disabled at
   each of the eight launch phases at tt, and `make vth` at ss_cold gives 2 against 9 with VTH 4 mV
   low and 1 against 6 with VTH 4 mV high, drops of 7 and 5 (testmode bench, extracted core, tree
