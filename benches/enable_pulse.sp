@@ -46,7 +46,7 @@ x50 rail_50 vddio_50 0 en_50 bench_macro
 * The step is capped at 10 ns once the wake is over; the servo's slow phase moves in microseconds,
 * and the rail's ring is long gone by then.
 .options klu
-.tran 50p 20.2u 0 10n
+.tran 1n 20.2u 0 10n
 .control
 save i(Vboard_2) i(Vio_2) i(Vboard_8) i(Vio_8) i(Vboard_16) i(Vio_16) i(Vboard_50) i(Vio_50)
 + v(x2.xmacro.asense) v(x8.xmacro.asense) v(x16.xmacro.asense) v(x50.xmacro.asense)

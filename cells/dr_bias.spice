@@ -5,15 +5,32 @@
 * wiring and the stage-1 switch gates, and an x1 inverter delayed the wake by 6 ns at ss_cold.
 XIEN EN VSS VSS VDD VDD ENN sky130_fd_sc_hd__inv_4
 XIENI ENN VSS VSS VDD VDD ENI sky130_fd_sc_hd__inv_4
+* Reset pulse for D1 to D3, from EN falling until eight delay cells later
+XDL1 ENI VSS VSS VDD VDD DL1 sky130_fd_sc_hd__dlygate4sd3_1
+XDL2 DL1 VSS VSS VDD VDD DL2 sky130_fd_sc_hd__dlygate4sd3_1
+XDL3 DL2 VSS VSS VDD VDD DL3 sky130_fd_sc_hd__dlygate4sd3_1
+XDL4 DL3 VSS VSS VDD VDD DL4 sky130_fd_sc_hd__dlygate4sd3_1
+XDL5 DL4 VSS VSS VDD VDD DL5 sky130_fd_sc_hd__dlygate4sd3_1
+XDL6 DL5 VSS VSS VDD VDD DL6 sky130_fd_sc_hd__dlygate4sd3_1
+XDL7 DL6 VSS VSS VDD VDD DL7 sky130_fd_sc_hd__dlygate4sd3_1
+XDL8 DL7 VSS VSS VDD VDD DL8 sky130_fd_sc_hd__dlygate4sd3_1
+XRSN ENN DL8 VSS VSS VDD VDD RSB sky130_fd_sc_hd__nand2_1
 
 * Stage 1 (about 13 ns) and stage 2 (about 24 ns) end when the delayed ENB falls through the gate
-* threshold. READY follows after about 30 ns, and on the falling edge once the same node has risen.
+* threshold. READY follows after about 30 ns, and after EN falls it returns once D3 is set again.
 XRD1 ENN D1 VSS sky130_fd_pr__res_high_po_0p35 l=22
 XCD1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XRD2 ENN D2 VSS sky130_fd_pr__res_high_po_0p35 l=40
+XRD2 ENN D2 VSS sky130_fd_pr__res_high_po_0p35 l=39
 XCD2 D2 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XRD3 ENN D3 VSS sky130_fd_pr__res_high_po_0p35 l=75
 XCD3 D3 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* The reset pulse drives D1 to D3 high through tristate inverters (ENI is low through the pulse),
+* so an EN low of any length ends with the whole wake sequence, not with a bias emptied and no
+* pre-charge. They drive only for the pulse, because held on they make the timing capacitors a
+* lossy decap on the disabled macro's rail.
+XRSD1 ENI RSB VSS VSS VDD VDD D1 sky130_fd_sc_hd__einvn_8
+XRSD2 ENI RSB VSS VSS VDD VDD D2 sky130_fd_sc_hd__einvn_8
+XRSD3 ENI RSB VSS VSS VDD VDD D3 sky130_fd_sc_hd__einvn_8
 XAP1 ENI D1 VSS VSS VDD VDD P1 sky130_fd_sc_hd__and2_1
 XIP1 P1 VSS VSS VDD VDD P1B sky130_fd_sc_hd__inv_4
 XAP2 ENI D2 VSS VSS VDD VDD P2 sky130_fd_sc_hd__and2_1
@@ -175,7 +192,9 @@ XMN3C VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=
 * against the 16 um pfet left VBN 13 mV high.
 XSWN3 VBNC P1 VBN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XSWN3P VBNC P1B VBN VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
-XPDN VBN ENN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Weak, so an EN glitch too short to set D1 leaves VBN within a few mV. Node A is clamped through
+* ENB at once in any case.
+XPDN VBN ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCVBN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 * REFERENCE AND FLOOR BIAS

@@ -105,7 +105,7 @@ Xprechargen vgate precharge VBPU VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 
 * and the rest of the pre-charge lets it settle on the one diode.
 Xboostsupply boostfeed boostb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; L = 0.35 for its off-state leakage at ff_hot
 Xrboost boostfeed VBNU VSS sky130_fd_pr__res_high_po_0p35 l=8.4 ; about 8 kohm
-Xvbnuoff VBNU delayb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the bleed gates at VSS while EN is low, against the boost switch's leakage
+Xvbnuoff VBNU delayb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the bleed gates at VSS while EN is low, against the boost switch's leakage; weak, so an EN glitch leaves VBNU
 Xboostswitch VBNU boost boostdiodes VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xboostdiode0 boostdiodes VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xboostdiode1 boostdiodes VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -326,6 +326,19 @@ Xcopiesdelay precharge VSS VSS VDD VDD copiesdelayed sky130_fd_sc_hd__inv_1
 Xcopiesoff copiesdelayed VSS VSS VDD VDD copiesonb sky130_fd_sc_hd__inv_1
 Xcopiesoffb copiesonb VSS VSS VDD VDD copiesoff sky130_fd_sc_hd__inv_1
 Xcopieson copiesoff VSS VSS VDD VDD copieson sky130_fd_sc_hd__inv_1
+
+* A pulse from EN falling until four delay cells later sets every delay node high, so an EN low
+* of any length ends with the whole wake sequence. The switches are on only for the pulse, so the
+* delay capacitors add no decap to the disabled macro's rail.
+Xresetdelay1 enable VSS VSS VDD VDD resetdelay1 sky130_fd_sc_hd__dlygate4sd3_1
+Xresetdelay2 resetdelay1 VSS VSS VDD VDD resetdelay2 sky130_fd_sc_hd__dlygate4sd3_1
+Xresetdelay3 resetdelay2 VSS VSS VDD VDD resetdelay3 sky130_fd_sc_hd__dlygate4sd3_1
+Xresetdelay4 resetdelay3 VSS VSS VDD VDD resetdelay4 sky130_fd_sc_hd__dlygate4sd3_1
+Xresetpulse delayb resetdelay4 VSS VSS VDD VDD resetb sky130_fd_sc_hd__nand2_1
+Xresetdelay delayrc resetb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xresetboost delayrcboost resetb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xresetfast delayrcfast resetb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xresetsettle delayrcsettle resetb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * VBNU boost pulse, the first 8 ns of the pre-charge
 Xrdelayboost delayb delayrcboost VSS sky130_fd_pr__res_high_po_0p35 l=27

@@ -46,7 +46,7 @@ set mos {
     XTN2   nfet_01v8     2    0.15 1  PC2    P2     VBP
     XMN3C  nfet_01v8     5    1    2  VBNC   VBNC   VSS
     XSWN3  nfet_01v8_lvt 4    0.35 4  VBNC   P1     VBN
-    XPDN   nfet_01v8     1    0.15 1  VBN    ENN    VSS
+    XPDN   nfet_01v8     0.42 4    1  VBN    ENN    VSS
     XMFR   nfet_01v8     4    0.15 2  VFLR   VFLR   VREF
     XMREF  nfet_01v8     0.75 0.15 10 VREF   VREF   VSS
     XPDFL  nfet_01v8     1    0.15 1  VFL    ENB    VSS
@@ -76,7 +76,7 @@ set resistors {
     XRAS res_high_po_0p35 215 6 ASENSE AF
     XRD3 res_high_po_0p35 75  3 ENN    D3
     XRF  res_high_po_0p35 32  1 VBPR   VBP
-    XRD2 res_high_po_0p35 40  2 ENN    D2
+    XRD2 res_high_po_0p35 39  2 ENN    D2
     XRD1 res_high_po_0p35 22  1 ENN    D1
     XR2  res_high_po_0p69 5   1 VBPB   PC2
     XR1  res_high_po_2p85 2   1 VBPB   PC1
@@ -95,7 +95,8 @@ set capacitors_2 {
     XCAS  7    7    AF
 }
 
-# Kit cells: name, cell, then pin and net pairs
+# Kit cells: name, cell, then pin and net pairs. The reset pulse's cells come last, behind a tap of
+# their own for the latch-up rules, so that the wake logic keeps its tracks.
 set gates {
     XIEN inv_4   {A EN Y ENN}
     XIENI inv_4  {A ENN Y ENI}
@@ -106,6 +107,21 @@ set gates {
     XIP2 inv_1   {A P2 Y P2B}
     XAP3 and2_1  {A P2 B P1B X P3}
     XXRD xor2_1  {A ENI B D3 X READY}
+    XTAP1 tapvpwrvgnd_1 {}
+    XDL1 dlygate4sd3_1 {A ENI X DL1}
+    XDL2 dlygate4sd3_1 {A DL1 X DL2}
+    XDL3 dlygate4sd3_1 {A DL2 X DL3}
+    XDL4 dlygate4sd3_1 {A DL3 X DL4}
+    XTAP2 tapvpwrvgnd_1 {}
+    XDL5 dlygate4sd3_1 {A DL4 X DL5}
+    XDL6 dlygate4sd3_1 {A DL5 X DL6}
+    XDL7 dlygate4sd3_1 {A DL6 X DL7}
+    XDL8 dlygate4sd3_1 {A DL7 X DL8}
+    XRSN nand2_1 {A ENN B DL8 Y RSB}
+    XTAP3 tapvpwrvgnd_1 {}
+    XRSD1 einvn_8 {A ENI TE_B RSB Z D1}
+    XRSD2 einvn_8 {A ENI TE_B RSB Z D2}
+    XRSD3 einvn_8 {A ENI TE_B RSB Z D3}
 }
 
 # pin centres and widths of the kit cells, from their own views
@@ -115,8 +131,10 @@ array set cell_pin {
     and2_1,A {0.69 1.19}   and2_1,B {1.15 1.19}   and2_1,X {2.07 1.53}
     xor2_1,A {1.15 1.19}   xor2_1,B {0.69 1.53}   xor2_1,X {2.99 1.53}
     nand2_1,A {1.145 1.19} nand2_1,B {0.225 1.19} nand2_1,Y {0.685 0.85}
+    dlygate4sd3_1,A {0.43 1.335} dlygate4sd3_1,X {3.40 1.98}
+    einvn_8,A {7.0 1.14} einvn_8,TE_B {0.215 1.16} einvn_8,Z {5.0 0.72}
 }
-array set cell_width {inv_1 1.38 inv_4 2.3 and2_1 2.3 xor2_1 3.22 nand2_1 1.38 tapvpwrvgnd_1 0.46}
+array set cell_width {inv_1 1.38 inv_4 2.3 and2_1 2.3 xor2_1 3.22 nand2_1 1.38 dlygate4sd3_1 3.68 einvn_8 8.28 tapvpwrvgnd_1 0.46}
 
 set ports {VDD VDDIO VSS IBIAS EN TEST VBP VBN ENB ASENSE VBPU VBNU IBSTEP READY VFL}
 
