@@ -87,7 +87,8 @@ Pins
      - ground
    * - EN
      - in
-     - damper enable, active high; may be tied to VDD
+     - damper enable, active high; may be tied to VDD; a low of any length runs the whole wake
+       when EN rises again
    * - IBIAS
      - in
      - bias current, 10 uA into the pin
@@ -163,7 +164,10 @@ model fitted at the same corner in the same run. The corners are tt (1.80 V, 3.3
 ff_hot (ff, 1.98 V, 3.6 V, 100 C, low passives). Reductions are against the same bench with the
 macro disabled. The mismatch rows are 20 fixed-seed samples at tt. The sequencer's rows have one
 figure: the bench runs the RTL, and the flow times the routed block at ss_100C_1v60, ss_n40C_1v60
-and ff_n40C_1v95 itself.
+and ff_n40C_1v95 itself. The rows of the test mode, the sequencer, the loop margins and the
+leakage describe parts that changed after that run (the power-on detector, the sequencer that owns
+its step, the three-window tester program and the undershoot loop's peak point), and each of their
+figures names the later run that made it.
 
 .. list-table::
    :header-rows: 1
@@ -214,7 +218,15 @@ and ff_n40C_1v95 itself.
      -
      -
      -
-     - 1.40 uA
+     - 1.59 uA (leakage bench, tree of 176a24c; 1.40 uA before the power-on detector)
+     - transistors
+     - met
+   * - Both rails' current 20 us after EN is low for 2, 8, 16 or 50 ns from the enabled state, worst pulse (enable_pulse_iq)
+     - at most 1.0 mA at tt
+     - 0.760 mA (enable_pulse bench, tree of 176a24c)
+     - 0.665 mA
+     - 0.738 mA
+     - 0.865 mA
      - transistors
      - met
    * - Positive rail peak cut, step 40 ns after enable, slow at 0 C (wake_cut)
@@ -227,12 +239,12 @@ and ff_n40C_1v95 itself.
      - not met
    * - Test-mode ring count, disabled minus enabled, every corner (ring_count)
      - at least 2
-     - 3.00
-     - 1.00
-     - 2.00
-     - 2.00
-     - transistors
-     - not met
+     - 7 (CI's run of 18aa107)
+     - 6 (testmode bench, tree of 8e3ee4c)
+     - no value: the deck finds no operating point
+     - 6 (CI's run of 18aa107)
+     - transistors with the sequencer
+     - met where printed; open at ss_hot
    * - Model positive peak against transistors, absolute error, every corner (model_peak)
      - at most 10%
      - 1.82%
@@ -275,18 +287,18 @@ and ff_n40C_1v95 itself.
      - met
    * - Overshoot damping loop phase margin, worst of idle and peak-current points (od_loop_pm)
      - at least 45 deg
-     - 55.2 deg
-     - 55.0 deg
-     - 54.6 deg
-     - 57.0 deg
+     - 59.2 deg (CI's run of 18aa107)
+     - 59.0 deg
+     - 58.5 deg
+     - 60.7 deg
      - transistors
      - met
    * - Undershoot damping loop phase margin, worst of idle and peak-current points (ud_loop_pm)
      - at least 45 deg
-     - 180.0 deg
-     - 180.0 deg
-     - 180.0 deg
-     - 180.0 deg
+     - 53.1 deg (CI's run of 18aa107)
+     - 54.9 deg
+     - 60.7 deg
+     - 57.7 deg
      - transistors
      - met
    * - Replica bias servo loop phase margin (bias_loop_pm)
@@ -307,12 +319,12 @@ and ff_n40C_1v95 itself.
      - not met
    * - Sequencer self-checking bench failures (seq_bench)
      - at most 0
-     - 3.00
+     - 0 of 31 cases (seq bench, tree of cff829d)
      -
      -
      -
      - RTL, Icarus
-     - not met
+     - met
    * - Sequencer outputs unknown after reset, Icarus (seq_reset)
      - at most 0
      - 0
@@ -323,15 +335,15 @@ and ff_n40C_1v95 itself.
      - met
    * - Sequencer worst setup slack, slow (100 C and -40 C) and fast corners, 5% derate (seq_setup)
      - at least 0 ns
-     - -0.795 ns
+     - +0.129 ns at ss_n40C_1v60 (flow bench, tree of cff829d)
      -
      -
      -
      - routed, OpenSTA
-     - not met
+     - met
    * - Sequencer worst hold slack, slow (100 C and -40 C) and fast corners, 5% derate (seq_hold)
      - at least 0 ns
-     - 0.198 ns
+     - +0.119 ns (flow bench, tree of cff829d)
      -
      -
      -
@@ -393,22 +405,14 @@ and ff_n40C_1v95 itself.
      - -271.3 ns
      - transistors
      - not met
-   * - Test-mode ring count with the damper disabled, code 15 (count_off_min)
+   * - Test-mode count drop, disabled less enabled, code 15, step fired by the sequencer for 100 ns (count_drop_margin)
      - at least 3
-     - 3.00
-     - 2.00
-     - 3.00
-     - 3.00
-     - transistors
-     - not met
-   * - Test-mode ring count with the damper enabled, code 15 (count_on_max)
-     - at most 1
-     - 0
-     - 1.00
-     - 1.00
-     - 1.00
-     - transistors
-     - met
+     - 7 (CI's run of 18aa107)
+     - 6 (testmode bench, tree of 8e3ee4c)
+     - no value: the deck finds no operating point
+     - 6 (CI's run of 18aa107)
+     - transistors with the sequencer
+     - met where printed; open at ss_hot
    * - Step generator code-15 current, 15 to 29 ns after the edge, within 2% of 18.75 mA (step_full_scale)
      - 18.375 to 19.125 mA
      - 18.9 mA
@@ -739,13 +743,14 @@ design notes give their causes.
      - The stuck state of the first drawn core is gone, but after a power-up wake the servo takes
        about 4 us at ff_hot and longer at ss_cold to bring the idle in.
    * - Start-up
-     - node A settles more than 300 ns after EN, against 40 ns; READY rises 30 to 165 ns after EN
+     - node A settles more than 300 ns after EN, against 40 ns; READY rises 31 to 166 ns after EN
      - READY does not yet mean settled.
    * - Wake cut at ss_cold
-     - 26.6% with the step 40 ns after EN, against 27%
+     - 26.3% with the step 40 ns after EN, against 27% (wake bench, tree of 176a24c)
      - A lane that wakes 40 ns after EN is damped a little less than the limit at 0 C.
    * - Enable disturbance
-     - 6.0 mV at ss_cold, up to 15.1 mV at ff_hot, against 5 mV
+     - 6.0 mV at ss_cold and ss_hot, up to 15.3 mV at ff_hot, against 5 mV (wake bench, tree of
+       176a24c)
      - EN rising rings the rail by up to 15 mV at ff_hot.
    * - Shunt current at +40 mV
      - 7.48 mA at ss_hot, against 8 mA

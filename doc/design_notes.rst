@@ -772,6 +772,57 @@ Power-up
   ff_hot (2.6 uA). The bench now raises EN at 800 ns and reads each window after the delay; the
   start-up bench raises EN at 800 ns for the same reason.
 
+Short low pulses on EN
+----------------------
+
+* **A short EN low left the shunt on for tens of microseconds.** From the enabled state, EN low
+  for 2, 8 and 16 ns gave 25.9, 27.5 and 27.5 mA from both rails 20 us later, with node A at
+  1.55 to 1.59 V and READY high; 50 ns gave 0.76 mA (enable_pulse bench, tt, extracted core, tree
+  of f4cdab6). XPDN emptied VBN within about 4 ns, but the wake pulses P1 and P2, and READY, were
+  timed from D1 to D3, which charged from ENN through their resistors only while EN was low. After
+  a short low they were still under the and2 threshold when EN rose, so no pre-charge ran, VBN
+  stayed near 0 V, M3 sank nothing and M1 conducted fully until the servo's slow output lifted VBN
+  at 10 to 25 mV/us. dr_ud's pre-charge, boost and fast phase were timed the same way, while its
+  bleed gates went to VSS at once. Every earlier bench that raised EN started from an operating
+  point with EN low, where D1 to D3 were full.
+* **Fix: timing nodes set at once, bias released slowly.** When EN falls, a pulse as long as eight
+  kit delay cells (dlygate4sd3_1) enables an einvn_8 on each of D1 to D3, whose input is ENI, so
+  it drives them high. In dr_ud, a pulse of four delay cells turns on a pfet (w = 6) on each of its
+  four delay nodes. Any low that reaches the blocks therefore ends with the whole wake sequence.
+  XPDN is now w = 0.42, l = 4 and dr_ud's VBNU pull-down w = 0.42, l = 2, so a glitch too short to
+  set the timing nodes leaves VBN and VBNU within a few mV. Node A is still clamped through ENB at
+  once.
+* **Reset switches held on made a lossy decap.** The first cut held pfets on the timing nodes on
+  for the whole disabled state. Each timing capacitor then hung on the rail through about 1 kohm,
+  near its own reactance at 120 MHz, which damped the disabled reference: its first ring-back fell
+  by about 1 mV and the wake cut at ss_cold from 26.6 to 25.2% (wake bench, extracted core). A
+  second cut hung the capacitors from VDD, which removed that loss, but then each wake draws about
+  0.3 mA from the rail through the timing resistors, and it gave 6.8 mV of enable disturbance at
+  ss_hot against 5.8 mV. The drivers are therefore on only for the pulse, and the capacitors stay
+  on VSS.
+* **Two delay cells were too short.** A pulse of two dlygate4sd3_1 lasted about 0.9 ns at ss_cold
+  and left D1 at 0.95 V of 1.62 V through a w = 8 pfet. An 8 ns low then ran a shortened wake, and
+  on the extracted core it left VBN 70 mV low and 6.9 mA flowing 3 us later (a 3 us copy of the
+  enable_pulse deck, ss_cold, not kept).
+* **Reset pfets in the pfet row moved the wake's timing.** Three w = 8 pfets at the end of the pfet
+  row made the block 9 um wider, so every shared bar grew, and the enable's disturbance at ss_hot
+  rose from 5.8 to 6.3 to 6.6 mV over several placements, against 6.8 and 6.9 mV on the schematic
+  before and after the change (wake bench, ss_hot). The tristate drivers sit in the row of kit
+  cells, behind taps of their own, and the block keeps its width. Their output load lengthened
+  stage 2 by about 0.5 ns, which moved the wake's last current kick onto the ring of the earlier
+  ones at ss_hot, so XRD2 is 39 um rather than 40.
+* **The wake rows are sensitive to the stage lengths.** The wake cut at ss_cold moves by about a
+  point for each 2% of XRD2, and the enable's disturbance at ss_hot the other way. We kept the
+  timing nearest the earlier circuit's. With XRD2 at 42 um the wake cut at ss_cold is 27.1%, over
+  the specification's 27%, but the disturbance at ss_hot is 7.0 mV (wake bench, extracted core).
+* **After the fix.** Both rails draw 0.760, 0.665, 0.738 and 0.865 mA 20 us after each of the
+  four lows at tt, ss_cold, ss_hot and ff_hot, within 2 uA of their current before the pulse
+  (enable_pulse bench, extracted core, tree of 176a24c). The wake bench on the same tree gives
+  26.3% at ss_cold (26.6% before) and 10.1, 6.0, 6.0 and 15.3 mV of enable disturbance at tt,
+  ss_cold, ss_hot and ff_hot (9.9, 6.0, 5.8 and 15.1 mV before, tree of f4cdab6). The step cut at
+  ff_hot (33.0%), the quiescent current at tt (0.761 mA), the leakage at ff_hot (1.59 uA) and
+  READY's order in the start-up bench (133 to 269 ns before node A settles) are as they were.
+
 Stability and start-up
 ----------------------
 

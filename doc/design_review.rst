@@ -463,3 +463,28 @@ stands with the run that shows it.
      - moderate
      - The edge register reads as high after reset too.
      - seq bench, reset with START high and with START low.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A 2 to 16 ns EN low left 26 to 28 mA flowing 20 us later: the wake's timing nodes charged
+       only while EN was low.
+     - serious
+     - EN falling pulses those nodes high; weak VBN pull-down.
+     - enable_pulse, every corner.
+   * - N5
+     - The datasheet gave leakage, test-mode, sequencer and loop-margin figures of the circuit before
+       the power-on detector and the new sequencer.
+     - moderate
+     - Each row gives its current figure and names the run.
+     - Reading.

@@ -65,7 +65,7 @@ Rows of the specification:
 | Positive peak cut, 20 mA step (extracted core) | at least 30% | 74.6% | 44.1% | 47.3% | 33.0% | step | met |
 | Ring time cut (settled ± 10 mV) | at least 35% | 84.0% | 83.3% | 83.5% | 75.7% | step | met |
 | Enabled quiescent current | at most 1.0 mA | 0.758 mA | | | | quiescent | met |
-| Disabled leakage | at most 2 uA | | | | 1.40 uA | leakage | met |
+| Disabled leakage | at most 2 uA | | | | 1.59 uA (leakage bench, tree of 176a24c; 1.40 uA in this run, before the power-on detector) | leakage | met |
 | Peak cut, step 40 ns after EN | at least 27% | | 26.9% | | | wake | not met |
 | Test-mode count drop | at least 2 | 3 | 1 | 2 | 2 | testmode | superseded, see below |
 | Peak cut under mismatch, worst of 20 | at least 30% | 70.6% | | | | step | met |
@@ -160,6 +160,22 @@ and dr_bias extracted, dr_por and the other blocks schematic), unless a line nam
   phases at tt, and drops of 7 and 5 with VTH moved 4 mV low and high at ss_cold (tree of
   73bcc06, before the detector). The stab rows are from CI's run of 18aa107.
 
+### Short low pulses on EN
+
+A low pulse on EN of any length either leaves the damper as it was or runs the whole wake
+sequence when EN rises again. These figures are from `signoff sim` runs of one bench at one corner
+on the tree of 176a24c (dr_od and dr_bias extracted, the other blocks schematic).
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| Both rails 20 us after EN is low for 2, 8, 16 or 50 ns from the enabled state, worst pulse (enable_pulse_iq) | at most 1.0 mA at tt; printed at the other corners | 0.760 mA | 0.665 mA | 0.738 mA | 0.865 mA | met |
+| Peak cut, step 40 ns after EN (wake_cut) | at least 27% | | 26.3% | | | not met |
+| Rail disturbance of EN rising (wake_disturb) | at most 5 mV | 10.1 mV | 6.0 mV | 6.0 mV | 15.3 mV | not met |
+
+Every pulse leaves both rails within 2 uA of their current before it. Before the change the same
+bench gave 25.9, 27.5 and 27.5 mA after 2, 8 and 16 ns at tt (tree of f4cdab6), and the wake bench
+gave 26.6% at ss_cold and 9.9, 6.0, 5.8 and 15.1 mV of disturbance.
+
 dr_od and dr_bias pass DRC (KLayout and Magic) and LVS in signoff/dr_od.toml and
 signoff/dr_bias.toml, and the planted missing contact in the shunt array is caught by LVS. The
 layouts are drawn by layout/dr_od.tcl and layout/dr_bias.tcl; doc/dr_od_layout.png and
@@ -245,7 +261,7 @@ doc/plot_step.py (the step bench's waves) and model/plot_table.py (the model ben
 | VDD | supply | damped core rail, 1.62 to 1.98 V; supply of every core block |
 | VDDIO | supply | I/O rail, 3.0 to 3.6 V; feeds the undershoot damper |
 | VSS | supply | ground |
-| EN | in | damper enable, active high; may be tied to VDD, because the power-on detector holds the damper off until about 300 ns after VDD passes its trip |
+| EN | in | damper enable, active high; may be tied to VDD, because the power-on detector holds the damper off until about 300 ns after VDD passes its trip; a low of any length runs the whole wake when EN rises again |
 | TEST | in | test mode; enables the step generator's bias and the comparators' preamplifiers |
 | IBIAS | in | 10 uA into the pin from the tester or a bias block |
 | CLK | in | comparator and sequencer clock, 500 MHz |
