@@ -811,10 +811,10 @@ Short low pulses on EN
   cells, behind taps of their own, and the block keeps its width. Their output load lengthened
   stage 2 by about 0.5 ns, which moved the wake's last current kick onto the ring of the earlier
   ones at ss_hot, so XRD2 is 39 um rather than 40.
-* **The wake rows are sensitive to the stage lengths.** The wake cut at ss_cold moves by about a
-  point for each 2% of XRD2, and the enable's disturbance at ss_hot the other way. We kept the
-  timing nearest the earlier circuit's. With XRD2 at 42 um the wake cut at ss_cold is 27.1%, over
-  the specification's 27%, but the disturbance at ss_hot is 7.0 mV (wake bench, extracted core).
+* **The wake rows are sensitive to the stage lengths.** With XRD2 at 39, 41 and 42 um the wake cut
+  at ss_cold is 26.3, 26.2 and 27.1%, and the enable's disturbance at ss_hot 6.0, 6.9 and 7.0 mV
+  (wake bench, extracted core). We kept 39 um, the timing nearest the earlier circuit's; 42 um
+  meets the specification's 27% at ss_cold by 0.1 point at the cost of the disturbance.
 * **After the fix.** Both rails draw 0.760, 0.665, 0.738 and 0.865 mA 20 us after each of the
   four lows at tt, ss_cold, ss_hot and ff_hot, within 2 uA of their current before the pulse
   (enable_pulse bench, extracted core, tree of 176a24c). The wake bench on the same tree gives
