@@ -239,10 +239,10 @@ figures names the later run that made it.
      - not met
    * - Test-mode ring count, disabled minus enabled, every corner (ring_count)
      - at least 2
-     - 7 (CI's run of 18aa107)
-     - 6 (testmode bench, tree of 8e3ee4c)
+     - 7 (CI's run of a36cf7f)
+     - 6
      - no value: the deck finds no operating point
-     - 6 (CI's run of 18aa107)
+     - 6
      - transistors with the sequencer
      - met where printed; open at ss_hot
    * - Model positive peak against transistors, absolute error, every corner (model_peak)
@@ -383,12 +383,12 @@ figures names the later run that made it.
      - not met
    * - Overshoot damper's shunt current at +40 mV above the pre-step rail, 2 ns after a 1 ns edge, from the model fitted to the block run (model_shunt_40mv)
      - at least 8 mA
-     - 10.5 mA
-     - 8.99 mA
-     - 7.76 mA
-     - 10.2 mA
+     - 10.5 mA (CI's run of a36cf7f)
+     - 8.83 mA
+     - 8.06 mA
+     - 9.62 mA
      - model
-     - not met
+     - met
    * - Rail disturbance from EN rising, enabled copy against disabled before the step (wake_disturb)
      - at most 5 mV
      - 9.88 mV
@@ -407,10 +407,10 @@ figures names the later run that made it.
      - not met
    * - Test-mode count drop, disabled less enabled, code 15, step fired by the sequencer for 100 ns (count_drop_margin)
      - at least 3
-     - 7 (CI's run of 18aa107)
-     - 6 (testmode bench, tree of 8e3ee4c)
+     - 7 (CI's run of a36cf7f)
+     - 6
      - no value: the deck finds no operating point
-     - 6 (CI's run of 18aa107)
+     - 6
      - transistors with the sequencer
      - met where printed; open at ss_hot
    * - Step generator code-15 current, 15 to 29 ns after the edge, within 2% of 18.75 mA (step_full_scale)

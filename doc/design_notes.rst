@@ -538,7 +538,9 @@ entry names another run.
   and ff_hot, and model_fit fails at every corner. The row already fails at ss_hot without it, so
   the faults check cannot count the catch. The model's own peak cut was tried as the fault's row
   and moves the other way (33.7 to 38.0% at ff_hot, 44.4 to 41.3% at ss_cold, model_fit on a
-  patched copy); why the cut rises at ff_hot is not traced.
+  patched copy); why the cut rises at ff_hot is not traced. In CI's run of a36cf7f, with dr_bias
+  redrawn for the EN reset pulse, the unpatched row reads 8.06 mA at ss_hot and is met at every
+  corner, so the faults check counts the catch.
 * **Half the floor device.** With XMFS at 2.5 um fingers, model_fit gives a peak cut of 51.5% at
   ff_hot against 33.7% (37.5% against 44.4% at ss_cold). The transistors were not run with it; it
   belongs to the floor's rework.
@@ -815,6 +817,12 @@ Short low pulses on EN
   at ss_cold is 26.3, 26.2 and 27.1%, and the enable's disturbance at ss_hot 6.0, 6.9 and 7.0 mV
   (wake bench, extracted core). We kept 39 um, the timing nearest the earlier circuit's; 42 um
   meets the specification's 27% at ss_cold by 0.1 point at the cost of the disturbance.
+* **Four copies ran out of memory.** The first enable_pulse deck held a macro copy for each low,
+  about 3 GB in ngspice (each kit device with mismatch terms carries its own model). In CI's
+  clean-clone run of a36cf7f the kernel ended its tt run and the powerup run at ff_hot beside the
+  other benches, so neither printed a figure. The deck now runs the four lows on one copy, 20.1 us
+  apart, each read 19.5 to 20 us after it, and prints the current just before each low, so the
+  state that each one starts from is on record. It takes about 0.9 GB.
 * **After the fix.** Both rails draw 0.760, 0.665, 0.738 and 0.865 mA 20 us after each of the
   four lows at tt, ss_cold, ss_hot and ff_hot, within 2 uA of their current before the pulse
   (enable_pulse bench, extracted core, tree of 176a24c). The wake bench on the same tree gives
