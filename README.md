@@ -172,7 +172,9 @@ on the tree of 176a24c (dr_od and dr_bias extracted, the other blocks schematic)
 | Peak cut, step 40 ns after EN (wake_cut) | at least 27% | | 26.3% | | | not met |
 | Rail disturbance of EN rising (wake_disturb) | at most 5 mV | 10.1 mV | 6.0 mV | 6.0 mV | 15.3 mV | not met |
 
-Every pulse leaves both rails within 2 uA of their current before it. Before the change the same
+Every pulse leaves both rails within 2 uA of their current before it. The enable_pulse row's
+figures are the same to 1 uA on the deck of 0dcf7e5, which runs the four lows on one copy
+20.1 us apart to stay near 0.9 GB. Before the change the same
 bench gave 25.9, 27.5 and 27.5 mA after 2, 8 and 16 ns at tt (tree of f4cdab6), and the wake bench
 gave 26.6% at ss_cold and 9.9, 6.0, 5.8 and 15.1 mV of disturbance.
 
