@@ -5,7 +5,8 @@
 * wiring and the stage-1 switch gates, and an x1 inverter delayed the wake by 6 ns at ss_cold.
 XIEN EN VSS VSS VDD VDD ENN sky130_fd_sc_hd__inv_4
 XIENI ENN VSS VSS VDD VDD ENI sky130_fd_sc_hd__inv_4
-* Reset pulse for D1 to D3, from EN falling until eight delay cells later
+* Reset pulse for D1 to D3, from EN falling until eight delay cells later (about 3.5 ns at
+* ss_cold), long enough for the drivers below to lift 0.5 pF to the rail
 XDL1 ENI VSS VSS VDD VDD DL1 sky130_fd_sc_hd__dlygate4sd3_1
 XDL2 DL1 VSS VSS VDD VDD DL2 sky130_fd_sc_hd__dlygate4sd3_1
 XDL3 DL2 VSS VSS VDD VDD DL3 sky130_fd_sc_hd__dlygate4sd3_1
@@ -20,14 +21,15 @@ XRSN ENN DL8 VSS VSS VDD VDD RSB sky130_fd_sc_hd__nand2_1
 * threshold. READY follows after about 30 ns, and after EN falls it returns once D3 is set again.
 XRD1 ENN D1 VSS sky130_fd_pr__res_high_po_0p35 l=22
 XCD1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XRD2 ENN D2 VSS sky130_fd_pr__res_high_po_0p35 l=39
+XRD2 ENN D2 VSS sky130_fd_pr__res_high_po_0p35 l=39 ; sets stage 2 with the drivers' output load on D2
 XCD2 D2 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XRD3 ENN D3 VSS sky130_fd_pr__res_high_po_0p35 l=75
 XCD3 D3 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * The reset pulse drives D1 to D3 high through tristate inverters (ENI is low through the pulse),
 * so an EN low of any length ends with the whole wake sequence, not with a bias emptied and no
 * pre-charge. They drive only for the pulse, because held on they make the timing capacitors a
-* lossy decap on the disabled macro's rail.
+* lossy decap on the disabled macro's rail. x8, because their stacked pfets must lift D1 to D3
+* within the pulse at ss_cold.
 XRSD1 ENI RSB VSS VSS VDD VDD D1 sky130_fd_sc_hd__einvn_8
 XRSD2 ENI RSB VSS VSS VDD VDD D2 sky130_fd_sc_hd__einvn_8
 XRSD3 ENI RSB VSS VSS VDD VDD D3 sky130_fd_sc_hd__einvn_8

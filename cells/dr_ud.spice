@@ -329,7 +329,8 @@ Xcopieson copiesoff VSS VSS VDD VDD copieson sky130_fd_sc_hd__inv_1
 
 * A pulse from EN falling until four delay cells later sets every delay node high, so an EN low
 * of any length ends with the whole wake sequence. The switches are on only for the pulse, so the
-* delay capacitors add no decap to the disabled macro's rail.
+* delay capacitors add no decap to the disabled macro's rail. Four cells (about 1.8 ns at ss_cold)
+* and w = 6 lift each 0.34 pF to the rail within the pulse.
 Xresetdelay1 enable VSS VSS VDD VDD resetdelay1 sky130_fd_sc_hd__dlygate4sd3_1
 Xresetdelay2 resetdelay1 VSS VSS VDD VDD resetdelay2 sky130_fd_sc_hd__dlygate4sd3_1
 Xresetdelay3 resetdelay2 VSS VSS VDD VDD resetdelay3 sky130_fd_sc_hd__dlygate4sd3_1

@@ -805,7 +805,9 @@ Short low pulses on EN
 * **Two delay cells were too short.** A pulse of two dlygate4sd3_1 lasted about 0.9 ns at ss_cold
   and left D1 at 0.95 V of 1.62 V through a w = 8 pfet. An 8 ns low then ran a shortened wake, and
   on the extracted core it left VBN 70 mV low and 6.9 mA flowing 3 us later (a 3 us copy of the
-  enable_pulse deck, ss_cold, not kept).
+  enable_pulse deck, ss_cold, not kept). dr_ud now has four cells and w = 6 pfets. In dr_bias the
+  tristate drivers below replaced the pfets, and their stacked pfets are weaker than one w = 8
+  device, so the pulse there is eight cells long.
 * **Reset pfets in the pfet row moved the wake's timing.** Three w = 8 pfets at the end of the pfet
   row made the block 9 um wider, so every shared bar grew, and the enable's disturbance at ss_hot
   rose from 5.8 to 6.3 to 6.6 mV over several placements, against 6.8 and 6.9 mV on the schematic
