@@ -19,7 +19,7 @@ XRSN ENN DL8 VSS VSS VDD VDD RSB sky130_fd_sc_hd__nand2_1
 
 * Stage 1 (about 13 ns) and stage 2 (about 24 ns) end when the delayed ENB falls through the gate
 * threshold. READY follows after about 30 ns, and after EN falls it returns once D3 is set again.
-XRD1 ENN D1 VSS sky130_fd_pr__res_high_po_0p35 l=22
+XRD1 ENN D1 VSS sky130_fd_pr__res_high_po_0p35 l=22.5 ; node A's release; 0.5 um more lifts the wake cut at ss_cold
 XCD1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XRD2 ENN D2 VSS sky130_fd_pr__res_high_po_0p35 l=39 ; sets stage 2 with the drivers' output load on D2
 XCD2 D2 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16

@@ -77,7 +77,7 @@ set resistors {
     XRD3 res_high_po_0p35 75  3 ENN    D3
     XRF  res_high_po_0p35 32  1 VBPR   VBP
     XRD2 res_high_po_0p35 39  2 ENN    D2
-    XRD1 res_high_po_0p35 22  1 ENN    D1
+    XRD1 res_high_po_0p35 22.5 1 ENN    D1
     XR2  res_high_po_0p69 5   1 VBPB   PC2
     XR1  res_high_po_2p85 2   1 VBPB   PC1
 }
