@@ -341,9 +341,9 @@ Xresetboost delayrcboost resetb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.
 Xresetfast delayrcfast resetb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xresetsettle delayrcsettle resetb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* VBNU boost pulse, the first 8 ns of the pre-charge. 28.5 um rather than 27 lets VBPU come
-* nearer its final value before the source device wakes, which took its wake kick at tt from
-* about 1.8 mA to a few hundred uA; 30 um costs enable disturbance at ff_hot.
+* VBNU boost pulse, the first 8 ns of the pre-charge. 28.5 um rather than 27 wakes the source
+* device about 0.5 ns later at tt, with VBPU nearer its final value, so its wake kick into the
+* rail starts more slowly and rings the rail less; 30 um rings it more at ff_hot.
 Xrdelayboost delayb delayrcboost VSS sky130_fd_pr__res_high_po_0p35 l=28.5
 Xcdelayboost delayrcboost VSS sky130_fd_pr__cap_mim_m3_1 w=13.0 l=13.0
 Xboostend delayrcboost VSS VSS VDD VDD boostended sky130_fd_sc_hd__inv_1

@@ -166,8 +166,9 @@ macro disabled. The mismatch rows are 20 fixed-seed samples at tt. The sequencer
 figure: the bench runs the RTL, and the flow times the routed block at ss_100C_1v60, ss_n40C_1v60
 and ff_n40C_1v95 itself. The rows of the test mode, the sequencer, the loop margins and the
 leakage describe parts that changed after that run (the power-on detector, the sequencer that owns
-its step, the three-window tester program and the undershoot loop's peak point), and each of their
-figures names the later run that made it.
+its step, the three-window tester program and the undershoot loop's peak point), and so do the
+enable-pulse, wake and start-up order rows (the EN reset pulse and the wake timing after it); each
+of their figures names the later run that made it.
 
 .. list-table::
    :header-rows: 1
@@ -223,16 +224,16 @@ figures names the later run that made it.
      - met
    * - Both rails' current 20 us after EN is low for 2, 8, 16 or 50 ns from the enabled state, worst pulse (enable_pulse_iq)
      - at most 1.0 mA at tt
-     - 0.760 mA (enable_pulse bench, tree of 176a24c)
+     - 0.760 mA (enable_pulse bench, tree of 22fe571)
      - 0.665 mA
-     - 0.738 mA
+     - 0.737 mA
      - 0.865 mA
      - transistors
      - met
    * - Positive rail peak cut, step 40 ns after enable, slow at 0 C (wake_cut)
      - at least 27%
      -
-     - 26.9%
+     - 26.8% (wake bench, tree of 22fe571)
      -
      -
      - transistors
@@ -391,18 +392,18 @@ figures names the later run that made it.
      - met
    * - Rail disturbance from EN rising, enabled copy against disabled before the step (wake_disturb)
      - at most 5 mV
-     - 9.88 mV
-     - 6.01 mV
-     - 5.78 mV
-     - 15.1 mV
+     - 9.29 mV (wake bench, tree of 22fe571)
+     - 4.37 mV
+     - 5.65 mV
+     - 15.4 mV
      - transistors
      - not met
    * - READY rises only once node A is within 10 mV of its final value, supplies ramped from 0 (startup_ready_order)
      - at least 0 ns
-     - -242.7 ns
-     - -252.0 ns
-     - -258.5 ns
-     - -271.3 ns
+     - -259.1 ns (startup bench, tree of 22fe571)
+     - -133.4 ns
+     - -205.4 ns
+     - -268.5 ns
      - transistors
      - not met
    * - Test-mode count drop, disabled less enabled, code 15, step fired by the sequencer for 100 ns (count_drop_margin)
@@ -743,14 +744,14 @@ design notes give their causes.
      - The stuck state of the first drawn core is gone, but after a power-up wake the servo takes
        about 4 us at ff_hot and longer at ss_cold to bring the idle in.
    * - Start-up
-     - node A settles more than 300 ns after EN, against 40 ns; READY rises 31 to 166 ns after EN
+     - node A settles more than 300 ns after EN, against 40 ns; READY rises 31 to 167 ns after EN
      - READY does not yet mean settled.
    * - Wake cut at ss_cold
-     - 26.3% with the step 40 ns after EN, against 27% (wake bench, tree of 176a24c)
+     - 26.8% with the step 40 ns after EN, against 27% (wake bench, tree of 22fe571)
      - A lane that wakes 40 ns after EN is damped a little less than the limit at 0 C.
    * - Enable disturbance
-     - 6.0 mV at ss_cold and ss_hot, up to 15.3 mV at ff_hot, against 5 mV (wake bench, tree of
-       176a24c)
+     - 4.4 mV at ss_cold and 5.7 mV at ss_hot, up to 15.4 mV at ff_hot, against 5 mV (wake bench,
+       tree of 22fe571)
      - EN rising rings the rail by up to 15 mV at ff_hot.
    * - Shunt current at +40 mV
      - 7.48 mA at ss_hot, against 8 mA

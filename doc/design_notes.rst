@@ -825,13 +825,58 @@ Short low pulses on EN
   other benches, so neither printed a figure. The deck now runs the four lows on one copy, 20.1 us
   apart, each read 19.5 to 20 us after it, and prints the current just before each low, so the
   state that each one starts from is on record. It takes about 0.9 GB.
-* **After the fix.** Both rails draw 0.760, 0.665, 0.738 and 0.865 mA 20 us after each of the
+* **The reset pulse cost the wake rows a little.** The drivers load D1 to D3 and ENI, and the
+  delay cells switch as EN rises, so the wake's stages moved by a few tenths of a ns. On the tree
+  of 176a24c the wake bench gave 26.3% at ss_cold (26.6% before) and 10.1, 6.0, 6.0 and 15.3 mV of
+  enable disturbance at tt, ss_cold, ss_hot and ff_hot (9.9, 6.0, 5.8 and 15.1 mV before, tree of
+  f4cdab6). Each block's supply current on a debug copy of the wake deck (not kept) shows where
+  each peak comes from. At tt the undershoot damper sources about 1.8 mA into the rail for a few
+  ns after its source device wakes, because VBPU is still falling. At ss_hot the damper's second
+  kick, when its pre-charge ends, lands with the end of stage 2. At ff_hot node A overshoots when
+  it is released (0.79 V, against 0.37 V at 60 ns) and the shunt draws 3 to 4.4 mA until stage 2
+  ends. When stage 2 ends, VBPB swings to the rail, VBPR jumps about 80 mV and VBP rises about
+  20 mV over the next few ns, which ends the overshoot.
+* **Retune.** Changes from that tree, wake bench at the four corners (extracted core),
+  given as cut at ss_cold; disturbance at tt, ss_cold, ss_hot and ff_hot:
+
+  - dr_ud's pre-charge resistor at 65 and 69 um rather than 67: 27.1%; 10.1, 5.9, 6.5, 15.4 mV, and
+    25.0%; 10.1, 6.0, 5.3, 15.3 mV.
+  - XRD2 at 37 um: 25.3%; 10.1, 6.0, 4.2, 16.0 mV.
+  - XRD1 at 23 um: 26.9%; 10.3, 6.6, 6.3, 15.8 mV.
+  - dr_ud's boost resistor at 25.5, 28.5 and 30 um rather than 27: 26.0%; 10.2, 7.8, 6.5, 15.5 mV,
+    and 26.6%; 9.3, 4.2, 5.5, 15.5 mV, and 26.9%; 8.0, 3.2, 5.3, 16.1 mV.
+  - XMN3C at 9.5 and 10.5 um rather than 10: 24.5%; 10.1, 6.0, 6.0, 15.8 mV, and 25.9%; 10.1,
+    6.0, 6.0, 17.9 mV.
+  - The drivers' inputs on VSS rather than ENI, which takes their load off ENI: 26.7%; 10.1, 6.0,
+    6.3, 15.3 mV. Not kept: READY came 2 ns later at tt (43.0 against 40.9 ns), which fits
+    leakage into the timing nodes, as only one off pfet then stands between each node and VDD.
+  - Every timing resistor shortened by the drivers' load, to give back the earlier stage times:
+    25.4%; 10.1, 6.2, 5.8, 15.2 mV. XRD1 at 21.4 and XRD2 at 38.5 um alone: 25.2%; 10.2, 5.8,
+    5.4, 15.1 mV.
+
+  XRD1 at 23.5 um, XRD2 at 35 um and the pre-charge resistor at 64 um give 28.2% at ss_cold, which
+  meets the specification's 27%, with 9.4, 4.9, 4.2 and 16.2 mV; XRD1 at 23.5, XRD2 at 36 and the
+  pre-charge resistor at 64 um give 28.7% with 9.4, 4.9, 4.9 and 16.8 mV (both with the boost resistor at 28.5 um). They are
+  not kept, because the enable's disturbance at ff_hot would be 1.1 to 1.7 mV worse.
+
+  The boost resistor at 28.5 um wakes the damper's source device later, with VBPU nearer its final
+  value: at tt its kick starts about 0.5 ns later and peaks at 1.65 mA rather than 1.83 mA (debug
+  copy of the wake deck). XRD1 at 22.5 um lifts the cut. That pair is kept.
+  None of about twenty-five further combinations of the same resistors (XRD1 20.5 to 23.5, XRD2 35 to 40, the pre-charge resistor 60 to 67, the
+  boost resistor 27.5 to 30, the settling resistor 95 to 105 and the boost feed 8.0 to 8.8 um)
+  came down to the 15.10 mV of the tree before the reset pulse at ff_hot (wake bench, f4cdab6).
+  The lowest were the two above with stages 1 and 2 earlier, 15.13 and 15.18 mV, where the cut at
+  ss_cold falls to about 25%. The stage times move the ff_hot peak by
+  tenths; its size comes from node A's overshoot at release, the landing error of the
+  bias_startup row.
+* **After the fix.** Both rails draw 0.760, 0.665, 0.737 and 0.865 mA 20 us after each of the
   four lows at tt, ss_cold, ss_hot and ff_hot, within 2 uA of their current before the pulse
-  (enable_pulse bench, extracted core, tree of 176a24c). The wake bench on the same tree gives
-  26.3% at ss_cold (26.6% before) and 10.1, 6.0, 6.0 and 15.3 mV of enable disturbance at tt,
-  ss_cold, ss_hot and ff_hot (9.9, 6.0, 5.8 and 15.1 mV before, tree of f4cdab6). The step cut at
-  ff_hot (33.0%), the quiescent current at tt (0.761 mA), the leakage at ff_hot (1.59 uA) and
-  READY's order in the start-up bench (133 to 269 ns before node A settles) are as they were.
+  (enable_pulse bench, extracted core, tree of 22fe571). On the same tree the wake bench gives
+  26.8% at ss_cold and 9.3, 4.4, 5.7 and 15.4 mV of enable disturbance at tt, ss_cold, ss_hot and
+  ff_hot, so the cut and three of the four corners are better than before the reset pulse, and
+  ff_hot is 0.3 mV worse. READY's order in the start-up bench (133 to 268 ns before node A
+  settles) is as it was. The step cut at ff_hot (33.0%), the quiescent current at tt (0.761 mA)
+  and the leakage at ff_hot (1.59 uA) were run on 176a24c; the wake timing does not enter them.
 
 Stability and start-up
 ----------------------

@@ -164,19 +164,19 @@ and dr_bias extracted, dr_por and the other blocks schematic), unless a line nam
 
 A low pulse on EN of any length either leaves the damper as it was or runs the whole wake
 sequence when EN rises again. These figures are from `signoff sim` runs of one bench at one corner
-on the tree of 176a24c (dr_od and dr_bias extracted, the other blocks schematic).
+on the tree of 22fe571 (dr_od and dr_bias extracted, the other blocks schematic).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Both rails 20 us after EN is low for 2, 8, 16 or 50 ns from the enabled state, worst pulse (enable_pulse_iq) | at most 1.0 mA at tt; printed at the other corners | 0.760 mA | 0.665 mA | 0.738 mA | 0.865 mA | met |
-| Peak cut, step 40 ns after EN (wake_cut) | at least 27% | | 26.3% | | | not met |
-| Rail disturbance of EN rising (wake_disturb) | at most 5 mV | 10.1 mV | 6.0 mV | 6.0 mV | 15.3 mV | not met |
+| Both rails 20 us after EN is low for 2, 8, 16 or 50 ns from the enabled state, worst pulse (enable_pulse_iq) | at most 1.0 mA at tt; printed at the other corners | 0.760 mA | 0.665 mA | 0.737 mA | 0.865 mA | met |
+| Peak cut, step 40 ns after EN (wake_cut) | at least 27% | | 26.8% | | | not met |
+| Rail disturbance of EN rising (wake_disturb) | at most 5 mV | 9.3 mV | 4.4 mV | 5.7 mV | 15.4 mV | not met |
 
-Every pulse leaves both rails within 2 uA of their current before it. The enable_pulse row's
-figures are the same to 1 uA on the deck of 0dcf7e5, which runs the four lows on one copy
-20.1 us apart to stay near 0.9 GB. Before the change the same
-bench gave 25.9, 27.5 and 27.5 mA after 2, 8 and 16 ns at tt (tree of f4cdab6), and the wake bench
-gave 26.6% at ss_cold and 9.9, 6.0, 5.8 and 15.1 mV of disturbance.
+Every pulse leaves both rails within 2 uA of their current before it. Before the reset pulse the
+same bench gave 25.9, 27.5 and 27.5 mA after 2, 8 and 16 ns at tt (tree of f4cdab6), and the wake
+bench gave 26.6% at ss_cold and 9.9, 6.0, 5.8 and 15.1 mV of disturbance. The wake's timing was
+retuned after the reset pulse (XRD1 and dr_ud's boost resistor): the cut and three corners are
+better than before it, and ff_hot is 0.3 mV worse; the variants are in the design notes.
 
 dr_od and dr_bias pass DRC (KLayout and Magic) and LVS in signoff/dr_od.toml and
 signoff/dr_bias.toml, and the planted missing contact in the shunt array is caught by LVS. The
