@@ -172,11 +172,7 @@ on the tree of 22fe571 (dr_od and dr_bias extracted, the other blocks schematic)
 | Peak cut, step 40 ns after EN (wake_cut) | at least 27% | | 26.8% | | | not met |
 | Rail disturbance of EN rising (wake_disturb) | at most 5 mV | 9.3 mV | 4.4 mV | 5.7 mV | 15.4 mV | not met |
 
-Every pulse leaves both rails within 2 uA of their current before it. Before the reset pulse the
-same bench gave 25.9, 27.5 and 27.5 mA after 2, 8 and 16 ns at tt (tree of f4cdab6), and the wake
-bench gave 26.6% at ss_cold and 9.9, 6.0, 5.8 and 15.1 mV of disturbance. The wake's timing was
-retuned after the reset pulse (XRD1 and dr_ud's boost resistor): the cut and three corners are
-better than before it, and ff_hot is 0.3 mV worse; the variants are in the design notes.
+Every pulse leaves both rails within 2 uA of their current before it.
 
 dr_od and dr_bias pass DRC (KLayout and Magic) and LVS in signoff/dr_od.toml and
 signoff/dr_bias.toml, and the planted missing contact in the shunt array is caught by LVS. The
