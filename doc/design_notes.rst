@@ -836,8 +836,8 @@ Short low pulses on EN
   it is released (0.79 V, against 0.37 V at 60 ns) and the shunt draws 3 to 4.4 mA until stage 2
   ends. When stage 2 ends, VBPB swings to the rail, VBPR jumps about 80 mV and VBP rises about
   20 mV over the next few ns, which ends the overshoot.
-* **Retune.** Changes from that tree, wake bench at the four corners (extracted core),
-  given as cut at ss_cold; disturbance at tt, ss_cold, ss_hot and ff_hot:
+* **Retune.** Changes from that tree, wake bench at the four corners (extracted core), given as
+  cut at ss_cold; disturbance at tt, ss_cold, ss_hot and ff_hot:
 
   - dr_ud's pre-charge resistor at 65 and 69 um rather than 67: 27.1%; 10.1, 5.9, 6.5, 15.4 mV, and
     25.0%; 10.1, 6.0, 5.3, 15.3 mV.
@@ -856,19 +856,20 @@ Short low pulses on EN
 
   XRD1 at 23.5 um, XRD2 at 35 um and the pre-charge resistor at 64 um give 28.2% at ss_cold, which
   meets the specification's 27%, with 9.4, 4.9, 4.2 and 16.2 mV; XRD1 at 23.5, XRD2 at 36 and the
-  pre-charge resistor at 64 um give 28.7% with 9.4, 4.9, 4.9 and 16.8 mV (both with the boost resistor at 28.5 um). They are
-  not kept, because the enable's disturbance at ff_hot would be 1.1 to 1.7 mV worse.
+  pre-charge resistor at 64 um give 28.7% with 9.4, 4.9, 4.9 and 16.8 mV (both with the boost
+  resistor at 28.5 um). They are not kept, because the enable's disturbance at ff_hot would be 1.1
+  to 1.7 mV worse.
 
   The boost resistor at 28.5 um wakes the damper's source device later, with VBPU nearer its final
   value: at tt its kick starts about 0.5 ns later and peaks at 1.65 mA rather than 1.83 mA (debug
-  copy of the wake deck). XRD1 at 22.5 um lifts the cut. That pair is kept.
-  None of about twenty-five further combinations of the same resistors (XRD1 20.5 to 23.5, XRD2 35 to 40, the pre-charge resistor 60 to 67, the
-  boost resistor 27.5 to 30, the settling resistor 95 to 105 and the boost feed 8.0 to 8.8 um)
-  came down to the 15.10 mV of the tree before the reset pulse at ff_hot (wake bench, f4cdab6).
-  The lowest were the two above with stages 1 and 2 earlier, 15.13 and 15.18 mV, where the cut at
-  ss_cold falls to about 25%. The stage times move the ff_hot peak by
-  tenths; its size comes from node A's overshoot at release, the landing error of the
-  bias_startup row.
+  copy of the wake deck). XRD1 at 22.5 um lifts the cut. That pair is kept. None of about
+  twenty-five further combinations of the same resistors (XRD1 20.5 to 23.5, XRD2 35 to 40, the
+  pre-charge resistor 60 to 67, the boost resistor 26.6 to 29, the settling resistor 95 to 105
+  and the boost feed 8.0 to 8.8 um) came down at ff_hot to the 15.10 mV of the tree before the
+  reset pulse (wake bench, f4cdab6). The lowest were the two above with stages 1 and 2 earlier,
+  15.13 and 15.18 mV, where the cut at ss_cold falls to about 25%. The stage times move the
+  ff_hot peak by tenths; its size comes from node A's overshoot at release, the landing error of
+  the bias_startup row.
 * **After the fix.** Both rails draw 0.760, 0.665, 0.737 and 0.865 mA 20 us after each of the
   four lows at tt, ss_cold, ss_hot and ff_hot, within 2 uA of their current before the pulse
   (enable_pulse bench, extracted core, tree of 22fe571). On the same tree the wake bench gives
