@@ -384,12 +384,12 @@ of their figures names the later run that made it.
      - not met
    * - Overshoot damper's shunt current at +40 mV above the pre-step rail, 2 ns after a 1 ns edge, from the model fitted to the block run (model_shunt_40mv)
      - at least 8 mA
-     - 10.5 mA (CI's run of a36cf7f)
-     - 8.83 mA
-     - 8.06 mA
-     - 9.62 mA
+     - 10.4 mA (CI's run of 4deb9a8)
+     - 8.99 mA
+     - 7.62 mA
+     - 9.71 mA
      - model
-     - met
+     - not met
    * - Rail disturbance from EN rising, enabled copy against disabled before the step (wake_disturb)
      - at most 5 mV
      - 9.29 mV (wake bench, tree of 22fe571)

@@ -539,8 +539,13 @@ entry names another run.
   the faults check cannot count the catch. The model's own peak cut was tried as the fault's row
   and moves the other way (33.7 to 38.0% at ff_hot, 44.4 to 41.3% at ss_cold, model_fit on a
   patched copy); why the cut rises at ff_hot is not traced. In CI's run of a36cf7f, with dr_bias
-  redrawn for the EN reset pulse, the unpatched row reads 8.06 mA at ss_hot and is met at every
-  corner, so the faults check counts the catch.
+  redrawn for the EN reset pulse, the unpatched row read 8.06 mA at ss_hot and the faults check
+  counted the catch. In CI's run of 4deb9a8, after the wake retune, it reads 7.62 mA there again,
+  so the fault is pending once more. The block run differs from da0e104's by under 5 uV on node
+  A and 0.4 uA in the OD pin, yet the fit's OD dynamics stage ends in another minimum (od_fit_rms
+  1.24 against 0.22); with 300 evaluations in place of 100 both runs end where they did
+  (model_fit at ss_hot, and the fit rerun on both block runs). The fit needs more than one start
+  before this row can be read as the transistors' figure; the transistors give 7.48 mA.
 * **Half the floor device.** With XMFS at 2.5 um fingers, model_fit gives a peak cut of 51.5% at
   ff_hot against 33.7% (37.5% against 44.4% at ss_cold). The transistors were not run with it; it
   belongs to the floor's rework.

@@ -104,7 +104,7 @@ signoff/pending):
 | Count with EN low, code 15 | at least 3 | 3 | 2 | 3 | 3 | testmode | superseded, see below |
 | Count with EN high, code 15 | at most 1 | 0 | 1 | 1 | 1 | testmode | superseded, see below |
 | I1q of the drawn bias alone (dr_bias.toml) | 150 to 200 uA | 152.5 uA | | 177.2 uA | 141.6 uA | bias_block | not met |
-| Model's shunt current at +40 mV | at least 8 mA | 10.5 mA | 8.83 mA | 8.06 mA | 9.62 mA | model_fit | met (CI's run of a36cf7f; 7.76 mA at ss_hot in this run) |
+| Model's shunt current at +40 mV | at least 8 mA | 10.4 mA | 8.99 mA | 7.62 mA | 9.71 mA | model_fit | not met (CI's run of 4deb9a8; 7.76 mA at ss_hot in this run) |
 | Sequencer's count and saturation cases | 0 misses | 0 | | | | seq | met |
 
 The wake sweep rows are run at tt and ss_cold with the step 0, 10, 20 and 30 ns after EN in the
