@@ -480,82 +480,82 @@ of their figures names the later run that made it.
      - met
    * - VDD current with VDDIO absent, EN low (seq_noio_off_vdd)
      - at most 2 uA
-     - 4.00 uA
-     - 4.91 uA
-     - 6.28 uA
-     - 4.84 uA
+     - 1.02 uA (CI's run of 4deb9a8)
+     - 10.5 uA
+     - 23.1 uA
+     - 2.62 uA
      - transistors
      - not met
    * - VDDIO pin current with VDDIO absent, EN low (seq_noio_off_vddio)
      - at most 2 uA
-     - 0.0022 uA
-     - 0.0021 uA
-     - 0.0025 uA
-     - 0.0029 uA
+     - 0.0008 uA (CI's run of 4deb9a8)
+     - 0.00076 uA
+     - 0.00093 uA
+     - 0.0013 uA
      - transistors
      - met
    * - VDD pin current with VDD absent, EN low (seq_nocore_off_vdd)
      - at most 2 uA
-     - 0.001 uA
-     - 0.00096 uA
-     - 9.37 uA
-     - 12.9 uA
+     - 0.00055 uA (CI's run of 4deb9a8)
+     - 0.00052 uA
+     - 3.22 uA
+     - 4.64 uA
      - transistors
      - not met
    * - VDDIO current with VDD absent, EN low (seq_nocore_off_vddio)
      - at most 2 uA
-     - 0.031 uA
-     - 0.024 uA
-     - 13.5 uA
-     - 18.6 uA
+     - 0.0023 uA (CI's run of 4deb9a8)
+     - 0.00049 uA
+     - 7.29 uA
+     - 10.2 uA
      - transistors
      - not met
    * - VDDIO pin current with VDDIO absent, EN high (seq_noio_on_vddio)
      - at most 2 uA
-     - 0.0008 uA
-     - 0.00027 uA
-     - 0.0019 uA
-     - 0.0024 uA
+     - 0.0004 uA (CI's run of 4deb9a8)
+     - 0.00025 uA
+     - 0.00069 uA
+     - 0.0017 uA
      - transistors
      - met
    * - VDD current with VDDIO absent, EN high (seq_noio_on_vdd)
      - at most 1.0 mA
-     - 0.758 mA
-     - 0.846 mA
-     - 0.680 mA
-     - 0.723 mA
+     - 0.777 mA (CI's run of 4deb9a8)
+     - 1.04 mA
+     - 0.731 mA
+     - 0.719 mA
      - transistors
-     - met
+     - not met
    * - VDD pin current with VDD absent, EN high (seq_nocore_on_vdd)
      - at most 2 uA
-     - 0.00061 uA
-     - 0.00057 uA
-     - 3.93 uA
-     - 5.61 uA
+     - 0.00048 uA (CI's run of 4deb9a8)
+     - 0.00046 uA
+     - 2.10 uA
+     - 3.12 uA
      - transistors
      - not met
    * - VDDIO current with VDD absent, EN high (seq_nocore_on_vddio)
      - at most 1.0 mA
-     - 2.5e-06 mA
-     - 5.2e-07 mA
-     - 0.008 mA
-     - 0.011 mA
+     - 1.8e-06 mA (CI's run of 4deb9a8)
+     - 4.5e-07 mA
+     - 0.0061 mA
+     - 0.0086 mA
      - transistors
      - met
    * - Enabled current 250 ns after VDDIO comes up with EN high, both rails at their maximum (seq_noio_up)
      - 0.4 to 1.0 mA
-     - 1.04 mA
-     - 1.72 mA
-     - 0.713 mA
-     - 0.741 mA
+     - 0.825 mA (CI's run of 4deb9a8)
+     - 0.937 mA
+     - 0.814 mA
+     - 0.812 mA
      - transistors
-     - not met
+     - met
    * - Enabled current 250 ns after VDD comes up with EN high, both rails at their maximum (seq_nocore_up)
      - 0.4 to 1.0 mA
-     - 38.9 mA
-     - 35.6 mA
-     - 31.0 mA
-     - 40.5 mA
+     - 1.01 mA (CI's run of 4deb9a8)
+     - 1.52 mA
+     - 0.768 mA
+     - 0.719 mA
      - transistors
      - not met
 
@@ -739,10 +739,11 @@ design notes give their causes.
      - Figure
      - What it means in use
    * - Power-up settling
-     - node A 22 to 178 mV from its settled value and up to 2.1 mA 3 us after the last ramp at
-       ss_cold, ss_hot and ff_hot, against 20 mV and 1.0 mA (powerup bench)
+     - node A 24 to 152 mV from its settled value at ss_cold, ss_hot and ff_hot, and 1.41 mA at
+       ss_cold, 3 us after the last ramp, against 20 mV and 1.0 mA (powerup bench, CI's run of
+       4deb9a8)
      - The stuck state of the first drawn core is gone, but after a power-up wake the servo takes
-       about 4 us at ff_hot and longer at ss_cold to bring the idle in.
+       microseconds to bring the idle in.
    * - Start-up
      - node A settles more than 300 ns after EN, against 40 ns; READY rises 31 to 167 ns after EN
      - READY does not yet mean settled.

@@ -881,8 +881,10 @@ Short low pulses on EN
   26.8% at ss_cold and 9.3, 4.4, 5.7 and 15.4 mV of enable disturbance at tt, ss_cold, ss_hot and
   ff_hot, so the cut and three of the four corners are better than before the reset pulse, and
   ff_hot is 0.3 mV worse. READY's order in the start-up bench (133 to 268 ns before node A
-  settles) is as it was. The step cut at ff_hot (33.0%), the quiescent current at tt (0.761 mA)
-  and the leakage at ff_hot (1.59 uA) were run on 176a24c; the wake timing does not enter them.
+  settles) is as it was. In CI's clean-clone run of 4deb9a8, the same circuit, the step cut
+  at ff_hot is 33.0%, the quiescent current at tt 0.761 mA, the leakage at ff_hot 1.59 uA, the OD
+  and UD loop margins 58.5 to 60.7 and 53.2 to 60.8 degrees, and the test-mode drop 7, 6 and 6 at
+  tt, ss_cold and ff_hot (no value at ss_hot, as before), as they were before the retune.
 
 Stability and start-up
 ----------------------

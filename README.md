@@ -114,7 +114,10 @@ the step at EN itself leaves the rail worse, by its dip. Of the ten sequencing r
 VDDIO's current with VDDIO absent, EN low or high, and the powered rail's current with EN high. The
 current from VDD with VDDIO absent and EN low fails at every corner, the three that hold a current
 with VDD absent fail at ss_hot and ff_hot, and the two on the current once the missing rail returns
-fail; their figures are on signoff/pending.
+fail; their figures are on signoff/pending. In CI's run of 4deb9a8 the current once VDDIO returns
+is met at every corner, the VDD current with VDDIO absent and EN low fails at ss_cold, ss_hot and
+ff_hot, and the VDD current with VDDIO absent and EN high fails at ss_cold; the datasheet has
+that run's sequencing figures.
 
 In this run's test-mode program (code 15, the step as long as START) the third disabled ring-back
 peaked 3.7 mV above VTH at ss_cold, so the disabled count was 2. The program now counts the
@@ -136,8 +139,8 @@ and dr_bias extracted, dr_por and the other blocks schematic), unless a line nam
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Power-up, both rails 3 us after the last ramp, EN tied to VDD (powerup_iq) | at most 1.0 mA | 0.77 mA | 2.10 mA | 0.78 mA | 1.03 mA | not met |
-| Power-up, node A against the settled copy (powerup_node_a) | at most 20 mV | 2.5 mV | 178 mV | 22 mV | 42 mV | not met |
+| Power-up, both rails 3 us after the last ramp, EN tied to VDD (powerup_iq; CI's run of 4deb9a8) | at most 1.0 mA | 0.77 mA | 1.41 mA | 0.79 mA | 0.90 mA | not met |
+| Power-up, node A against the settled copy (powerup_node_a; CI's run of 4deb9a8) | at most 20 mV | 2.6 mV | 127 mV | 24 mV | 152 mV | not met |
 | Detector's rising trip (por_trip_rise) | at most 1.45 V | 1.30 V | 1.40 V | 1.27 V | 1.19 V | met |
 | Rising trip, worst of 20 mismatch samples (por_trip_rise_mismatch) | at most 1.45 V | | 1.43 V | | | met |
 | Detector's hysteresis (por_hysteresis) | at least 50 mV | 71 mV | 96 mV | 79 mV | 69 mV | met |
