@@ -48,8 +48,9 @@ minutes on 8 cores shared with other simulation runs, and ended SIGNOFF ERROR: t
 found no operating point at ss_cold and ss_hot, so ring_count and count_drop_margin had no value
 there. Every other failing row of that run is on signoff/pending. The deck's nodeset in 8e3ee4c
 gives the detector's nodes their settled state. With it ss_cold runs (drop 6), but a single-bench
-run of that tree at ss_hot still finds no operating point, so both rows stand on signoff/pending; no clean-clone CI of the
-final tree has run.
+run of that tree at ss_hot still finds no operating point, so both rows stand on signoff/pending. CI's clean-clone run of c8c8099
+(empty HOME, the wake timing retuned) took 50.6 minutes and ended SIGNOFF OPEN, with every
+failing row on signoff/pending; the commits after it change documents and pending reasons only.
 
 | Corner | Process | VDD | VDDIO | Temperature | Passives |
 |---|---|---|---|---|---|
