@@ -542,7 +542,7 @@ of their figures names the later run that made it.
      - 0.0086 mA
      - transistors
      - met
-   * - Enabled current 250 ns after VDDIO comes up with EN high, both rails at their maximum (seq_noio_up)
+   * - Enabled current 1.15 us after VDDIO comes up with EN high, both rails at their maximum (seq_noio_up)
      - 0.4 to 1.0 mA
      - 0.825 mA (CI's run of 4deb9a8)
      - 0.937 mA
@@ -550,7 +550,7 @@ of their figures names the later run that made it.
      - 0.812 mA
      - transistors
      - met
-   * - Enabled current 250 ns after VDD comes up with EN high, both rails at their maximum (seq_nocore_up)
+   * - Enabled current 1.15 us after VDD comes up with EN high, both rails at their maximum (seq_nocore_up)
      - 0.4 to 1.0 mA
      - 1.01 mA (CI's run of 4deb9a8)
      - 1.52 mA
@@ -764,9 +764,10 @@ design notes give their causes.
      - sigma 1.28 mV over 20 samples, against 1 mV
      -
    * - Supply sequencing
-     - 2.6 uA from VDD with VDDIO absent and EN low at ff_hot; 2 to 10 uA from VDDIO or into VDD
-       with VDD absent at the hot corners; against 2 uA. At ss_cold the enabled current is 1.1 to
-       1.6 mA 1.15 us after a missing rail returns, against 1.0 mA
+     - 2.6 to 23 uA from VDD with VDDIO absent and EN low at ss_cold, ss_hot and ff_hot; 2 to 10 uA
+       from VDDIO or into VDD with VDD absent at the hot corners; against 2 uA. The enabled current
+       is 1.5 mA at ss_cold and 1.01 mA at tt 1.15 us after VDD returns, against 1.0 mA (sequencing
+       bench, CI's run of 4deb9a8)
      -
    * - Idle current of the drawn bias
      - I1q 141.6 uA at ff_hot, against 150 to 200 uA
